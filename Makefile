@@ -4,6 +4,9 @@
 #   make sim BENCH=tc CORNER=tt    one bench at one corner (signoff sim)
 #   make study, make study-mm      the study runs behind the sizes (design notes)
 #   make cosim                     the SAR logic compiled for ngspice's d_cosim (Icarus)
+#   make layout                    the core's leaf blocks, build/layout/{cell}.gds (KLayout)
+#   make layout-rules              own LU.b and wide-metal checks: their test, then the blocks
+#   make core-signoff              signoff run signoff/core.toml (drawn blocks, one row each)
 SHELL   := /bin/bash
 CONFIG  := signoff/wetgap.toml
 BENCHES := $(shell awk '/^\[\[/{b=($$0=="[[bench]]")} b && /^name *=/{gsub(/[" ]/,"",$$0); sub(/name=/,"",$$0); print}' $(CONFIG))
@@ -12,7 +15,7 @@ BENCH   ?=
 CORNER  ?= tt
 PY      ?= /usr/bin/python3
 
-.PHONY: all demo test sim study study-mm cosim deps clean
+.PHONY: all demo test sim study study-mm cosim deps clean layout layout-rules core-signoff
 
 all: cosim
 
@@ -51,6 +54,19 @@ study:
 # DR1: each device group's share of sigma(VREF) (kit's per-instance mm_ok)
 study-mm:
 	bash benches/study/mm_groups.sh 20
+
+PYTHON_EXE ?= /opt/eda/bin/python3
+LAYOUT_CELLS := npn_array sub_mirror op1_pair
+
+layout:
+	$(PYTHON_EXE) layout/core.py
+
+layout-rules: layout
+	$(PYTHON_EXE) tests/test_rules.py
+	$(PYTHON_EXE) layout/rules.py $(foreach c,$(LAYOUT_CELLS),build/layout/$(c).gds)
+
+core-signoff: layout
+	signoff run signoff/core.toml --out build/signoff-core/run
 
 clean:
 	rm -rf build

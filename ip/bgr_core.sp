@@ -26,19 +26,22 @@
 *   mode of the two loops near 80 us (design notes); L = 32 um is the compromise:
 *   f_T about 4 times higher, C_PG about 90 pF, sigma(Vt) 49 uV (twice the plan's).
 * Ports: VDD VSS PG SG X Y W XT YT WT VREF
-.subckt bgr_core VDD VSS PG SG X Y W XT YT WT VREF
+.subckt bgr_core VDD VSS PG SG X Y W XT YT YT2 WT VREF
 XMP0 X PG VDD VDD sg13_lv_pmos w=64u l=32u
 XMP1 Y PG VDD VDD sg13_lv_pmos w=64u l=32u
 XMP3 W PG VDD VDD sg13_lv_pmos w=64u l=32u
 XMP2 VREF PG VDD VDD sg13_lv_pmos w=64u l=32u
 XQ X YB VSS npn_array
 XR1 Y YB VSS rppd w=1.5u l=1930u
-XR2at X XT VSS rppd w=1.5u l=1269.4u
+XR2at X  XT2 VSS rppd w=1.5u l=877u
+XR2am XT2 XT VSS rppd w=1.5u l=392.4u
 XR2ab XT VSS VSS rppd w=1.5u l=1038.6u
-XR2bt Y YT VSS rppd w=1.5u l=1269.4u
+XR2bt Y  YT2 VSS rppd w=1.5u l=877u
+XR2bm YT2 YT VSS rppd w=1.5u l=392.4u
 XR2bb YT VSS VSS rppd w=1.5u l=1038.6u
-XR2wt W WT VSS rppd w=1.5u l=1269.4u
-XR2wb WT VSS VSS rppd w=1.5u l=1038.6u
+XR2wt W  WT VSS rppd w=1.5u l=877u
+XR2wm WT WT1 VSS rppd w=1.5u l=392.4u
+XR2wb WT1 VSS VSS rppd w=1.5u l=1038.6u
 XRF VREF VSS VSS rppd w=1.5u l=1339u
 XSM W X Y SG VSS sub_mirror
 .ends bgr_core

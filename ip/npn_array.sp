@@ -44,13 +44,15 @@ XQ2e YB YB VSS VSS npn_array_k1
 XQ2f YB YB VSS VSS npn_array_k1
 XQ2g YB YB VSS VSS npn_array_k1
 XQ2h YB YB VSS VSS npn_array_k1
-* leakage balance: 7*K1 units with C = B = E = X, so that X has 8*K1 collector-
-* substrate junctions like YB (DR2); they carry no emitter current.
+* leakage balance: units with C = B = E = X, whose collector-substrate leakage
+* matches most of YB's. 224 and not 7*K1 = 252: the leakage diverted from Q1 also
+* lowers V_BE (and VREF through R2); 28 units fewer raise the PTAT term by as much.
 XQBa X X X VSS npn_array_k1
 XQBb X X X VSS npn_array_k1
 XQBc X X X VSS npn_array_k1
 XQBd X X X VSS npn_array_k1
 XQBe X X X VSS npn_array_k1
 XQBf X X X VSS npn_array_k1
-XQBg X X X VSS npn_array_k1
+XQBg X X X VSS npn_array_u4
+XQBh X X X VSS npn_array_u4
 .ends npn_array

@@ -1,42 +1,16 @@
-* startup -- keeps the Wetgap core out of its zero states (leaf block; architecture,
-*   blocks 4; design review DR5; second review, case 1).
-*   It acts on sensed bipolar current, not on node voltages: QS1-QS8 are npn13G2 units
-*   with their base at X, so they carry X's per-unit bipolar current only when Q1
-*   conducts. In every zero state (PG at VDD; all current in R2 with the bipolars off;
-*   SG high or low) that current is nil, whatever op1's offset, and where the bipolars
-*   are off X = Y holds whatever I_P, so op1 cannot leave such a state by itself.
-*   Sense: QS collectors -> MNQL (limit) -> PMOS diode MPQ (CS, also op1's tail bias)
-*   -> 1:8 mirror MPQ2 into D, against the always-on sink MNW1-MNW4 (I_th).
-*   While the sensed current is below I_th, the PMOS diode MPDS supplies the deficit
-*   I_th - I_sense; MPM copies it into the NMOS diode MNE, and MNPG pulls PG down with
-*   about ten times the deficit (MNSG pulls SG down with about the deficit). The pull-down is proportional: it fades out as the bipolars
-*   come on and is nil at the working point (sensed current about three times I_th),
-*   so the loops are caught whenever they overshoot towards the dead region instead of
-*   being released and re-started (a digital START cycled with the loops, design
-*   notes). What remains after start-up is the sense current, its mirror and I_th
-*   (<= 0.5 uA, DR5, DR7).
-* Sizes:
-*   QS: 8 units (Nx=1, selft=0 as in npn_array): at tt about 8 x 4.7 nA into MPQ.
-*   MNQL: gate at VDD, w=0.15u l=100u: limits the sense to about 0.2 uA when I_P
-*   overshoots (op1's tail is a copy); in triode at 38 nA, its drop leaves QS's V_CE
-*   above 0.5 V.
-*   MPQ/MPQ2 w=1u l=2u, MPQ2 eight of them: 1:8, about 300 nA at tt, about 230 nA at
-*   -40 C (the bipolar current is PTAT).
-*   MNW1-MNW4: gate at VDD, 4 x (w=0.15u, l=100u) in series: I_th = 30-70 nA over
-*   125..-40 C, a sixth to a quarter of the sensed current at the working point (the
-*   sense is PTAT, the sink grows when cold); far above MPQ2's leakage with no bipolar
-*   current (nA). With two in series the threshold met the sensed current at -40 C,
-*   the pull-down stayed on and VREF sat at 0.87 V (tc bench, tt, design notes).
-*   MPDS/MPM w=1u l=2u; MNE w=0.3u l=2u; MNPG1/MNPG2, two w=3u l=1u in series: about
-*   ten times the deficit (up to 1 uA), and a stack's off-current at 125 C (about
-*   10 nA) that op1 outweighs; a single w=40u l=2u leaked 0.7 uA at 100 C and 1.35 uA
-*   at 125 C, pulled PG down and left op1 saturated (VREF 0.79 V at 100 C, design
-*   notes). From rest PG starts at 0 V and the core conducts at once; the pull-down
-*   only has to bring PG back from a zero state, where time does not matter.
-*   MCC/MCS: MOS capacitors that hold CS at VDD and D at VSS while the supply ramps,
-*   so MPQ2 cannot pull D up before the sink conducts.
-* Ports: VDD VSS PG SG X CS   (CS: gate of the sense diode MPQ, op1's tail bias)
-.subckt startup VDD VSS PG SG X CS
+* ==============================================================================
+* startup.sp -- start-up and core-up flag of the Wetgap core
+* ==============================================================================
+* It acts on sensed bipolar current, not on node voltages: in every zero state of
+* the core X = Y holds whatever I_P and op1 is blind, but no bipolar current flows.
+* The pull-down of PG is proportional to the deficit of sensed current below a
+* threshold, so it fades as the bipolars come on; SG is preset under its final
+* value. A flag at twice the threshold releases PG; UP, the same flag delayed,
+* releases SG to op2 and starts the calibration logic.
+.subckt startup VDD VSS PG SG X UP UB
+
+* ---- bipolar sense ----
+* 8 units with their base at X carry 8/36 of Q1's current (about 40 nA at 27 C, PTAT)
 XQS1 QC X VSS VSS npn13G2 Nx=1 selft=0
 XQS2 QC X VSS VSS npn13G2 Nx=1 selft=0
 XQS3 QC X VSS VSS npn13G2 Nx=1 selft=0
@@ -45,24 +19,94 @@ XQS5 QC X VSS VSS npn13G2 Nx=1 selft=0
 XQS6 QC X VSS VSS npn13G2 Nx=1 selft=0
 XQS7 QC X VSS VSS npn13G2 Nx=1 selft=0
 XQS8 QC X VSS VSS npn13G2 Nx=1 selft=0
-XMNQL CS VDD QC VSS sg13_lv_nmos w=0.15u l=100u
-XMPQ CS CS VDD VDD sg13_lv_pmos w=1u l=2u
-XMPQ2 D CS VDD VDD sg13_lv_pmos w=1u l=2u m=8
-XMNW1 D VDD NW1 VSS sg13_lv_nmos w=0.15u l=100u
-XMNW2 NW1 VDD NW2 VSS sg13_lv_nmos w=0.15u l=100u
-XMNW3 NW2 VDD NW3 VSS sg13_lv_nmos w=0.15u l=100u
-XMNW4 NW3 VDD VSS VSS sg13_lv_nmos w=0.15u l=100u
-XMPDS D D VDD VDD sg13_lv_pmos w=1u l=2u
-XMPM E D VDD VDD sg13_lv_pmos w=1u l=2u
-XMNE E E VSS VSS sg13_lv_nmos w=0.15u l=10u
-XMNPG1 PG E NPG VSS sg13_lv_nmos w=3u l=1u
-XMNPG2 NPG E VSS VSS sg13_lv_nmos w=3u l=1u
-* MNSG1/MNSG2: the same deficit pulls SG down (a stack of w=0.5u l=2u: about 0.1 uA at
-*   the full deficit, nA of leakage when off): the zero state with SG high (the
-*   mirrors sink every branch's current, X = Y = W near 0 V, op2 blind as op1) is left
-*   too. A tc run that started from a charged SG stayed there (VREF 4 mV at 0 C).
-XMNSG1 SG E NSG VSS sg13_lv_nmos w=0.5u l=2u
-XMNSG2 NSG E VSS VSS sg13_lv_nmos w=0.5u l=2u
-XMCC VDD CS VDD VDD sg13_lv_pmos w=2u l=2u
-XMCS VSS D VSS VSS sg13_lv_nmos w=2u l=2u
+* limiter: caps the sense near 0.2 uA while I_P overshoots
+XMNQL PT   VDD QC  VSS sg13_lv_nmos w=0.15u l=100u
+* sense diode: only the start-up's own mirrors hang on PT, so it follows the sense
+* within a microsecond
+XMPQ  PT   PT  VDD VDD sg13_lv_pmos w=1u l=2u
+
+* ---- threshold reference ----
+* I_ref: a four-device stack, gate at VDD, into an NMOS diode, about 50 nA (35-70 nA
+* over corners); its mirrors saturate at 0.1 V, where the stack alone was a 20-70
+* Mohm resistor and its comparisons went soft at ff_hot
+XMNR1 VDD  VDD NR1 VSS sg13_lv_nmos w=0.15u l=100u
+XMNR2 NR1  VDD NR2 VSS sg13_lv_nmos w=0.15u l=100u
+XMNR3 NR2  VDD NR3 VSS sg13_lv_nmos w=0.15u l=100u
+XMNR4 NR3  VDD NRD VSS sg13_lv_nmos w=0.15u l=100u
+XMNRD NRD  NRD VSS VSS sg13_lv_nmos w=1u l=10u
+
+* ---- deficit ----
+* 8x the sense against I_ref: the pull-down starts below 1/6 of the sense at the
+* working point (about 6 nA at 27 C); the deficit diode MPDS carries the rest
+XMPS  D    PT  VDD VDD sg13_lv_pmos w=1u l=2u m=8
+XMNW  D    NRD VSS VSS sg13_lv_nmos w=1u l=10u
+XMPDS D    D   VDD VDD sg13_lv_pmos w=1u l=2u
+XMPM  E    D   VDD VDD sg13_lv_pmos w=1u l=2u
+* MNE narrow and long: E rises about 70 mV more than with a 0.3u/10u diode, so the
+* pull-downs stay strong at ss_cold, where I_ref is lowest
+XMNE  E    E   VSS VSS sg13_lv_nmos w=0.15u l=40u
+* clamp: E to VSS once the raw flag UPR is high, so the off-current of MPM cannot bias MNPG
+XMNEC E    UPR VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+
+* ---- PG pull-down ----
+* Proportional to the deficit (gate E), through two switches that UPR opens: a few
+* uA at the full deficit, so PG does not run far past the point where the bipolars
+* conduct before the sense, which lags by about a microsecond, catches up. Off, the stack still leaks a few nA at 125 C; op1 carries
+* a replica of it on its mirror node, so the two cancel.
+XMNPG1 PG  E   NPG1 VSS sg13_lv_nmos w=2u l=1u
+XMNPG2 NPG1 UBR NPG2 VSS sg13_lv_nmos w=1u l=4u
+XMNPG3 NPG2 UBR VSS VSS sg13_lv_nmos w=1u l=4u
+
+* ---- SG preset ----
+* While UP is low, SG is held at the V_GS of a replica of the subtraction-mirror
+* unit at about a third of its working current density (0.15-0.6 of it over
+* corners, following I_ref): SG starts under its final value, never above it, and
+* op2, which pushes into the replica meanwhile (a few tens of mV), has only tens of
+* mV to close. From SG = 0 op2 slewed SG past
+* the point where the mirrors take all of I_P, and the core died with op1 blind.
+* The replica is W/L 2.5 at 80 I_ref (about 5 uA at tt), so it charges SG's 70 pF
+* within the start-up; that current and that replica are on only while UP is low. Short mirror
+* devices keep PP fast (a 1u/10u mirror took tens of us to turn on).
+XMNP1 PP   NRD  VSS VSS sg13_lv_nmos w=1u l=10u
+XMPP1 PP   PP   VDD VDD sg13_lv_pmos w=2u l=1u
+XMPP2 RS   PP   VDD VDD sg13_lv_pmos w=2u l=1u m=80
+XMPPS R    UP   RS  VDD sg13_lv_pmos w=4u l=0.5u
+XMNR5 RW   R    VSS VSS sg13_lv_nmos w=25u l=10u
+XMNRS R    UB   RW  VSS sg13_lv_nmos w=4u l=0.5u
+* Once UP is high, one unit of the mirror's own shape at I_ref keeps R some 40 mV
+* under SG, so the open switch has its gate 0.3 V under its source. With R left to
+* fall to VSS the switch leaked 20-30 nA from SG at ff_hot, a 4 mV error at W.
+XMPP3 R    PP   VDD VDD sg13_lv_pmos w=2u l=1u
+XMNRU R    R    VSS VSS sg13_lv_nmos w=3u l=100u
+XMNPS SG   UB   R   VSS sg13_lv_nmos w=2u l=0.5u
+
+* ---- core-up flag ----
+* UPR: 16x the sense against 2 I_ref, the pull-down's own threshold: I_ref spreads
+* 4.6x over corners (35-140 nA), and at twice the threshold UPR fell near the working
+* point at ff_hot
+XMPU  U    PT  VDD VDD sg13_lv_pmos w=1u l=2u m=16
+XMNU  U    NRD VSS VSS sg13_lv_nmos w=1u l=10u m=2
+XMIU1P UBR U   VDD VDD sg13_lv_pmos w=0.3u l=2u
+XMIU1N UBR U   VSS VSS sg13_lv_nmos w=0.3u l=2u
+XMIU2P UPR UBR VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XMIU2N UPR UBR VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* UP: UPR delayed on its rising edge only. UBD falls at I_ref into 0.35 pF (2-6
+* us over corners), time for op1 to settle I_P with SG still preset; SG is then
+* released to op2 with tens of mV to close. Released at UPR, op2 met W a volt high
+* while I_P overshot, slewed SG past the working point and the core died.
+XMDP  UBD  UPR VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XMDN  UBD  UPR ND  VSS sg13_lv_nmos w=0.5u l=0.13u
+XMDI  ND   NRD VSS VSS sg13_lv_nmos w=1u l=10u
+XMDC  VSS  UBD VSS VSS sg13_lv_nmos w=5u l=5u
+XMD1P UP   UBD VDD VDD sg13_lv_pmos w=0.3u l=2u
+XMD1N UP   UBD VSS VSS sg13_lv_nmos w=0.3u l=2u
+XMD2P UB   UP  VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XMD2N UB   UP  VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+
+* ---- ramp holds ----
+* MOS capacitors keep PT at VDD and D, U at VSS while the supply ramps, so the
+* sense mirrors cannot pull D or U up before the sinks conduct
+XMCC VDD   PT  VDD VDD sg13_lv_pmos w=2u l=2u
+XMCS VSS   D   VSS VSS sg13_lv_nmos w=2u l=2u
+XMCU VSS   U   VSS VSS sg13_lv_nmos w=2u l=2u
 .ends startup

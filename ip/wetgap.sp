@@ -5,9 +5,9 @@
 *   The leaves come from the cell library; the benches .include the levels above
 *   (ip/bgr_core.sp, ip/op1.sp, ip/wetgap.sp).
 * Ports: VDD VSS VREF CAL CMPRST T5 T4 T3 T2 T1 T0 CMP
-.subckt wetgap VDD VSS VREF CAL CMPRST T5 T4 T3 T2 T1 T0 CMP
-Xcore VDD VSS PG SG X Y W XT YT WT VREF bgr_core
-Xop1 VDD VSS YT XT PG PT CAL CMPRST T5 T4 T3 T2 T1 T0 CMP op1
-Xop2 VDD VSS WT YT SG PG op2
-Xsu VDD VSS PG SG X PT startup
+.subckt wetgap VDD VSS VREF CAL CMPRST T5 T4 T3 T2 T1 T0 CMP UP
+Xcore VDD VSS PG SG X Y W XT YT YT2 WT VREF bgr_core
+Xop1 VDD VSS YT XT PG SG CAL CMPRST T5 T4 T3 T2 T1 T0 CMP op1
+Xop2 VDD VSS WT YT2 SG PG CAL op2
+Xsu VDD VSS PG SG X UP UB startup
 .ends wetgap

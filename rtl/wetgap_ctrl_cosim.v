@@ -1,23 +1,20 @@
-// wetgap_ctrl_cosim -- wrapper of wetgap_ctrl for ngspice's d_cosim with
-// Icarus Verilog (simulation="ivlng"). d_cosim maps the top module's ports in
-// declaration order, inputs first, and each vector MSB first, so the SPICE
-// instance lists
-//   inputs  [cmp rst_n clk]
-//   outputs [ready cal cmp_rst trim5 trim4 trim3 trim2 trim1 trim0]
-// The time unit is the tick d_cosim converts SPICE time into.
+// =============================================================================
+// wetgap_ctrl_cosim.v -- wetgap_ctrl wrapped for ngspice d_cosim
+// =============================================================================
+// d_cosim maps the ports in declaration order, each vector MSB first:
+// inputs [core_up cmp rst_n clk], outputs [ready cal cmp_rst trim5 .. trim0].
+// One input and one output vector, because Verilator's vlnggen reorders ports.
 
 `timescale 1ns/1ns
 
 module wetgap_ctrl_cosim #(
-    // Counts passed to wetgap_ctrl (iverilog -P sets them on this root
-    // module only); defaults equal wetgap_ctrl's.
-    parameter int N_SETTLE   = 20,
+    parameter int N_SETTLE   = 30,
     parameter int N_RST      = 2,
     parameter int N_BIT      = 4,
-    parameter int N_RESETTLE = 85
+    parameter int N_RESETTLE = 40
 ) (
-    input  wire [2:0] din,  // {cmp, rst_n, clk}
-    output wire [8:0] dout  // {ready, cal, cmp_rst, trim[5:0]}
+    input  wire [3:0] din,
+    output wire [8:0] dout
 );
 
     wetgap_ctrl #(
@@ -29,6 +26,7 @@ module wetgap_ctrl_cosim #(
         .clk     (din[0]),
         .rst_n   (din[1]),
         .cmp     (din[2]),
+        .core_up (din[3]),
         .ready   (dout[8]),
         .cal     (dout[7]),
         .cmp_rst (dout[6]),

@@ -34,7 +34,7 @@ XMSX INN  CAL  GA VSS sg13_lv_nmos w=1u l=0.13u
 XMNB1 PB   SG   VSS VSS sg13_lv_nmos w=1.5u l=50u
 XMNB2 PB   SG   VSS VSS sg13_lv_nmos w=1.5u l=50u
 XMPB  PB   PB   VDD VDD sg13_lv_pmos w=2u l=2u
-XMPT  S    PB   VDD VDD sg13_lv_pmos w=6u l=2u
+XMPT  S    PB   VDD VDD sg13_lv_pmos w=3u l=2u
 * floor from PG (W/L 1/8 of the core's PMOS, about 0.3 uA): op1 keeps its authority
 * while SG is low at start-up
 XMPF  S    PG   VDD VDD sg13_lv_pmos w=8u l=32u

@@ -8,39 +8,30 @@
 .subckt op2 VDD VSS INP INN OUT PG CAL
 
 * ---- tail ----
-* from PG, about 2.2 uA at tt (W/L 1.5 at L = 8 um); three quarters of it are
-* switched off in CAL: with PG held the core's gain from SG to W is about four
-* times the normal one, so op2's gm is cut by four there. A tail copied from SG
-* starved op2 whenever SG sat low, and the core drifted at ff_hot.
-XMPTA SA   PG  VDD VDD sg13_lv_pmos w=9u l=8u
-XMSW  SL   CAL SA  VDD sg13_lv_pmos w=1u l=0.5u
-XMPTB SL   PG  VDD VDD sg13_lv_pmos w=3u l=8u
-* limiter, gate at VSS: in triode at the normal tail, caps it near 3.5 uA while PG
-* is low at start-up (SG slewed at 150 mV/us with a 7 uA cap and pulled the core
-* past the bipolars' turn-off)
-XMPTL S    VSS SL  VDD sg13_lv_pmos w=1u l=8u
+* from PG, about 1.5 uA at tt (W/L 1 at L = 8 um), no device in series: at
+* ss_cold it has only 0.16 V. Seven eighths of it (MPTA) are switched off in CAL:
+* with PG held the core's gain from SG to W is about four times the normal one, so
+* op2's gm is cut by eight there.
+XMPTA SA   PG  VDD VDD sg13_lv_pmos w=7u l=8u
+XMSW  S    CAL SA  VDD sg13_lv_pmos w=2u l=0.5u
+XMPTB S    PG  VDD VDD sg13_lv_pmos w=1u l=8u
 
 * ---- pair ----
-* 1000 um2 a side as two halves: sigma(Vt) 70 uV, untrimmed and about 7x at VREF;
-* W/L 2.5 at 1.1 uA a side, weak inversion (28 uS at 125 C); bulk at the common
-* source
-XMP21a DD  INP S   S   sg13_lv_pmos w=25u l=20u
-XMP21b DD  INP S   S   sg13_lv_pmos w=25u l=20u
-XMP22a OUT INN S   S   sg13_lv_pmos w=25u l=20u
-XMP22b OUT INN S   S   sg13_lv_pmos w=25u l=20u
+* 250 um2 a side as two halves: sigma(Vt) 140 uV, untrimmed and about 6.5x at
+* VREF (0.15 % of VREF). Its gates load the taps (about 94 kohm): at 1000 um2 a side
+* they put a pole near 170 kHz into op2's loop and the loop rang near 80 kHz with
+* PG held. W/L 2.5 at 0.75 uA a side; bulk at the common source (with the n-well at
+* VDD the body effect took the tail's headroom at ss_cold).
+XMP21a DD  INP S   S   sg13_lv_pmos w=12.5u l=10u
+XMP21b DD  INP S   S   sg13_lv_pmos w=12.5u l=10u
+XMP22a OUT INN S   S   sg13_lv_pmos w=12.5u l=10u
+XMP22b OUT INN S   S   sg13_lv_pmos w=12.5u l=10u
 
 * ---- mirror load ----
-* six units of the subtraction mirror each, at about MN5's unit current, so DD
+* four units of the subtraction mirror each, at about MN5's unit current, so DD
 * sits at SG over corners (a 28u-wide device sat 55 mV under SG at ff_hot through
 * the narrow-width effect, a 1.2 mV offset)
-XMN23 DD   DD  VSS VSS sg13_lv_nmos w=3u l=100u m=6
-XMN24 OUT  DD  VSS VSS sg13_lv_nmos w=3u l=100u m=6
+XMN23 DD   DD  VSS VSS sg13_lv_nmos w=3u l=100u m=4
+XMN24 OUT  DD  VSS VSS sg13_lv_nmos w=3u l=100u m=4
 
-* ---- gate-current balance ----
-* SG carries the gates of about 22 units (the subtraction mirrors and op1's
-* copies); their gate current, 20 nA at ff_hot, needs an input offset at op2's gm
-* (6.5x at VREF). DD carries the load's 12 units and these 4 gates with source and
-* drain at VSS, which draw about 2.4 nA each there (the overlap sees the whole
-* V_GS): the diode side then loses about as much, and the two cancel in the mirror.
-XMNG  VSS  DD  VSS VSS sg13_lv_nmos w=3u l=100u m=4
 .ends op2

@@ -4,9 +4,9 @@
 
 module wetgap_ctrl #(
     parameter int N_SETTLE   = 30,
-    parameter int N_RST      = 2,
-    parameter int N_BIT      = 4,
-    parameter int N_RESETTLE = 40
+    parameter int N_RST      = 1,
+    parameter int N_BIT      = 2,
+    parameter int N_RESETTLE = 50
 ) (
     input  logic       clk,
     input  logic       rst_n,

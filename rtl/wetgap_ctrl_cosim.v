@@ -9,9 +9,9 @@
 
 module wetgap_ctrl_cosim #(
     parameter int N_SETTLE   = 30,
-    parameter int N_RST      = 2,
-    parameter int N_BIT      = 4,
-    parameter int N_RESETTLE = 40
+    parameter int N_RST      = 1,
+    parameter int N_BIT      = 2,
+    parameter int N_RESETTLE = 50
 ) (
     input  wire [3:0] din,
     output wire [8:0] dout

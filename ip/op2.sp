@@ -8,30 +8,56 @@
 .subckt op2 VDD VSS INP INN OUT PG CAL
 
 * ---- tail ----
-* from PG, about 1.5 uA at tt (W/L 1 at L = 8 um), no device in series: at
-* ss_cold it has only 0.16 V. Seven eighths of it (MPTA) are switched off in CAL:
-* with PG held the core's gain from SG to W is about four times the normal one, so
-* op2's gm is cut by eight there.
-XMPTA SA   PG  VDD VDD sg13_lv_pmos w=7u l=8u
-XMSW  S    CAL SA  VDD sg13_lv_pmos w=2u l=0.5u
-XMPTB S    PG  VDD VDD sg13_lv_pmos w=1u l=8u
+* Two copies of the subtraction mirror's unit (gate OUT = SG) into MPB; each side
+* of the pair has its own source of four unit currents, so each half of the load
+* (four units) runs at exactly MN5's unit density and DD sits at SG at every corner
+* and temperature. A tail from PG ran the load at twice that density at ff_hot (DD
+* 40 mV over SG, a 3.5 mV offset). A floor from PG (about a twentieth) keeps op2
+* alive while SG is low.
+XMNT1 PBT  OUT VSS VSS sg13_lv_nmos w=3u l=100u
+XMNT2 PBT  OUT VSS VSS sg13_lv_nmos w=3u l=100u
+XMPB  PBT  PBT VDD VDD sg13_lv_pmos w=2u l=4u
+XMPTA SA   PBT VDD VDD sg13_lv_pmos w=2u l=4u m=2
+XMPTB SB   PBT VDD VDD sg13_lv_pmos w=2u l=4u m=2
+XMPFA SA   PG  VDD VDD sg13_lv_pmos w=0.5u l=16u
+XMPFB SB   PG  VDD VDD sg13_lv_pmos w=0.5u l=16u
+
+* ---- CAL degeneration ----
+* With PG held the core's gain from SG to W is about four times the normal one. In
+* CAL the switch opens and RD (500 kohm, six times 1/gm at ff_hot) degenerates the
+* pair: gm falls four to seven times with no change of any current, so op2 keeps
+* its operating point. Cutting the tail instead lowered the pair's sources, left
+* it at 0.08 V of V_SD at ff_hot and gave op2 a 14 mV offset in CAL.
+XRD   SA   SB  VSS rhigh w=0.5u l=184u
+XMI1P CALB CAL VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XMI1N CALB CAL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMSN  SA   CALB SB VSS sg13_lv_nmos w=4u l=0.5u
+XMSP  SA   CAL  SB VDD sg13_lv_pmos w=4u l=0.5u
 
 * ---- pair ----
 * 250 um2 a side as two halves: sigma(Vt) 140 uV, untrimmed and about 6.5x at
 * VREF (0.15 % of VREF). Its gates load the taps (about 94 kohm): at 1000 um2 a side
 * they put a pole near 170 kHz into op2's loop and the loop rang near 80 kHz with
-* PG held. W/L 2.5 at 0.75 uA a side; bulk at the common source (with the n-well at
-* VDD the body effect took the tail's headroom at ss_cold).
-XMP21a DD  INP S   S   sg13_lv_pmos w=12.5u l=10u
-XMP21b DD  INP S   S   sg13_lv_pmos w=12.5u l=10u
-XMP22a OUT INN S   S   sg13_lv_pmos w=12.5u l=10u
-XMP22b OUT INN S   S   sg13_lv_pmos w=12.5u l=10u
+* PG held. W/L 2.5 at 0.75 uA a side; bulk at each side's source (with the n-well
+* at VDD the body effect took the tail's headroom at ss_cold).
+XMP21a DD  INP SA  SA  sg13_lv_pmos w=12.5u l=10u
+XMP21b DD  INP SA  SA  sg13_lv_pmos w=12.5u l=10u
+XMP22a OUT INN SB  SB  sg13_lv_pmos w=12.5u l=10u
+XMP22b OUT INN SB  SB  sg13_lv_pmos w=12.5u l=10u
 
 * ---- mirror load ----
-* four units of the subtraction mirror each, at about MN5's unit current, so DD
-* sits at SG over corners (a 28u-wide device sat 55 mV under SG at ff_hot through
-* the narrow-width effect, a 1.2 mV offset)
+* four units of the subtraction mirror each, at MN5's unit density, so DD sits at
+* SG over corners (a 28u-wide device sat 55 mV under SG at ff_hot through the
+* narrow-width effect, a 1.2 mV offset)
 XMN23 DD   DD  VSS VSS sg13_lv_nmos w=3u l=100u m=4
 XMN24 OUT  DD  VSS VSS sg13_lv_nmos w=3u l=100u m=4
 
+* ---- gate-current balance ----
+* SG carries the gates of about 24 units (the subtraction mirrors, op1's copies
+* and the tail's); their gate current, 20 nA at ff_hot, needs an input offset at
+* op2's gm, larger still in CAL. DD carries the load's 8 units and these 4 gates
+* with source and drain at VSS, which draw about 2.4 nA each there (the overlap
+* sees the whole V_GS): the diode side then loses about as much, and the two
+* cancel in the mirror.
+XMNG  VSS  DD  VSS VSS sg13_lv_nmos w=3u l=100u m=4
 .ends op2

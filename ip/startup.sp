@@ -92,14 +92,14 @@ XMIU2P UPR UBR VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XMIU2N UPR UBR VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 * UP: UPR delayed on its rising edge only. UBD falls at I_ref through a MOS
 * capacitor to VDD, which also holds UBD at VDD while the supply ramps (to VSS, it
-* held UBD low with the pull-up below threshold, and UP rose at 0.5 V). 0.35 pF (2-6
+* held UBD low with the pull-up below threshold, and UP rose at 0.5 V). 1 pF (3-15
 * us over corners), time for op1 to settle I_P with SG still preset; SG is then
 * released to op2 with tens of mV to close. Released at UPR, op2 met W a volt high
 * while I_P overshot, slewed SG past the working point and the core died.
 XMDP  UBD  UPR VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XMDN  UBD  UPR ND  VSS sg13_lv_nmos w=0.5u l=0.13u
 XMDI  ND   NRD VSS VSS sg13_lv_nmos w=1u l=10u
-XMDC  VDD  UBD VDD VDD sg13_lv_pmos w=5u l=5u
+XMDC  VDD  UBD VDD VDD sg13_lv_pmos w=8u l=8u
 XMD1P UP   UBD VDD VDD sg13_lv_pmos w=0.3u l=2u
 XMD1N UP   UBD VSS VSS sg13_lv_nmos w=0.3u l=2u
 XMD2P UB   UP  VDD VDD sg13_lv_pmos w=0.5u l=0.13u

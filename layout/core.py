@@ -14,7 +14,8 @@ import klayout.db as db
 # ------------------------------------------------------------------------------
 NPN_Q1_UNITS      = 36       # K1, diode-connected at X
 NPN_Q2_UNITS      = 288      # 8*K1, diode-connected at YB
-NPN_BALANCE_UNITS = 252      # 7*K1, C = B = E = X
+NPN_BALANCE_UNITS = 224      # C = B = E = X (leakage balance, see ip/npn_array.sp)
+NPN_INNER_DUMMIES = 28       # balance sites left as dummies: 7*K1 - 224
 NPN_DUMMY_RINGS   = 1        # rings of dummy units, every terminal on VSS
 
 MIRROR_W          = 3.0      # um, unit NMOS
@@ -193,14 +194,14 @@ NPN_RING_CONT_X = 2.90  # ring contacts: mid-line of the ring's side bars
 
 def npn_roles():
     """{(col, row): role} over the whole array, dummies included"""
-    active = NPN_Q1_UNITS + NPN_Q2_UNITS + NPN_BALANCE_UNITS
+    active = NPN_Q1_UNITS + NPN_Q2_UNITS + NPN_BALANCE_UNITS + NPN_INNER_DUMMIES
     side = int(round(math.sqrt(active)))
     half = side // 2
     q1_side = int(round(math.sqrt(NPN_Q1_UNITS)))
     if side * side != active or side % 2 or q1_side ** 2 != NPN_Q1_UNITS or q1_side % 2:
         raise SystemExit("core.py: npn_array wants a square array of even side and "
                          "a square, even-sided Q1 grid")
-    if NPN_Q2_UNITS % 4 or NPN_BALANCE_UNITS % 4:
+    if NPN_Q2_UNITS % 4 or NPN_BALANCE_UNITS % 4 or NPN_INNER_DUMMIES % 4:
         raise SystemExit("core.py: Q2 and balance counts must split into four quadrants")
     # one quadrant (half x half), mirrored to the other three
     q1_n = q1_side // 2
@@ -215,8 +216,13 @@ def npn_roles():
     # Q2 first on the odd cells (i + j odd), a checkerboard against Q1 and the
     # balance units, which share the even cells (Q1's grid is even, i = j)
     rest.sort(key=lambda c: ((c[0] + c[1]) % 2 == 0, c[1], c[0]))
+    # the inner dummies take every eighth even cell, spread through the quadrant
+    n_q2, n_bal = NPN_Q2_UNITS // 4, NPN_BALANCE_UNITS // 4
+    even = rest[n_q2:]
+    pick = set(even[k * len(even) // (NPN_INNER_DUMMIES // 4) + len(even) // (NPN_INNER_DUMMIES // 2)]
+               for k in range(NPN_INNER_DUMMIES // 4))
     for k, cell in enumerate(rest):
-        quad[cell] = "Q2" if k < NPN_Q2_UNITS // 4 else "BAL"
+        quad[cell] = "Q2" if k < n_q2 else ("DUMMY" if cell in pick else "BAL")
     roles = {}
     r = NPN_DUMMY_RINGS
     total = side + 2 * r

@@ -32,10 +32,10 @@ deps:
 # signoff sim exits non-zero when a row is missed; the demo still plots, and fails
 # only when the transient itself did not run (no tran_wave.txt, no figures).
 demo: cosim deps
-	-signoff sim $(CONFIG) tran --corner tt --out build/demo
+	-signoff sim $(CONFIG) tran --corner tt --samples 0 --out build/demo
 	@grep -E '^(t_ready_us|code|dc_code|vref_v) = ' build/demo/spec/tran/tt/command.log \
 	  || { echo "make demo: the tran bench printed no figures"; exit 1; }
-	$(PY) docs/plot_demo.py build/demo/spec/tran/tt build/demo/wetgap_demo.png
+	$(PY) doc/plot_demo.py build/demo/spec/tran/tt build/demo/wetgap_demo.png
 	@echo "make demo: wrote build/demo/wetgap_demo.png" 
 
 test: cosim deps

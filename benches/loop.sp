@@ -1,127 +1,76 @@
-Wetgap loop -- op1 and op2 phase margins by double injection (Tian)
-* The top is built here from its blocks (as in ip/wetgap.sp) so that PG and SG can
-* be broken: a series source Vi* and a shunt source Ii* at each. After the DC trim
-* search (benches/calib.ctl), each loop takes two .ac runs (voltage, then current
-* injection) combined into T = -1/(1 - 1/(2(Iu*Vv - Vu*Iv) + Vu + Iv)).
-* op1: broken at PG, op2's loop closed. op2: broken at SG, in normal mode (op1's
-* loop closed) and in CAL (op1 open, PG held at its pre-CAL value, DR8);
-* op2_pm_deg is the worse of the two. Three explicit blocks (ngspice's `if` on a
-* string variable compared as vectors and ran one branch for all three loops).
-.include ip/bgr_core.sp
-.include ip/op1.sp
+Wetgap loop -- op1 and op2 loop gains by double injection
+* ==============================================================================
+* loop.sp -- loop gains of op1 and op2 after calibration
+* ==============================================================================
+* The top with its probes (benches/top_open.inc). After the search
+* (benches/calib.ctl) the hold inductors give the operating point that its last
+* transient reached; each loop is broken at its amplifier's output and takes
+* two .ac runs, voltage then current injection (Tian):
+*   op1        at PG, op2's loop closed
+*   op2_normal at SG, op1's loop closed
+*   op2_cal    at SG in CAL: op1 open, PG held at its pre-CAL value through Rpg,
+*              and the hold inductors at the pre-CAL PG and SG
+* Tables loop_NAME_v.txt, loop_NAME_i.txt; hold_op.txt and hold_cal_op.txt are
+* the operating points, checked against the transients (benches/post.sh).
+
+.include benches/top_open.inc
 .include benches/ctl.inc
-.param up=0 wp=0 us=0 ws=0
-Xcore VDD 0 PGC SGC X Y W XT YT WT VREF bgr_core
-Xop1 VDD 0 YT XT PGO PT CAL CMPRST T5 T4 T3 T2 T1 T0 CMP op1
-Xop2 VDD 0 WT YT SGO PGC op2
-Xsu VDD 0 PGC SGC X PT startup
-Cl VREF 0 5p
-Rpg PGC PGH {rpg}
-* hold inductors: the .ac runs at the working point of the search's last transient
-Lpg PGC PGX 1e12
-Lsg SGC SGX 1e12
-* probes: op1's output PGO drives the core's PGC, op2's output SGO drives SGC
-Vip PGC PGO dc 0 ac {up}
-Iip 0 PGC dc 0 ac {wp}
-Vis SGC SGO dc 0 ac {us}
-Iis 0 SGC dc 0 ac {ws}
-.options method=gear reltol=1e-4
-.control
-set pg_node = pgc
-set sg_node = sgc
-.endc
-* the DC trim search runs next (its own .control block, executed in order)
+.include benches/loads.inc
+.include benches/hold.inc
+Xw VDD 0 VREF CAL CMPRST T5 T4 T3 T2 T1 T0 CMP UP wetgap_open
+.options method=gear reltol=1e-5 klu
+
 .include benches/calib.ctl
+
 .control
-* ---- op1
+reset
+op
+wrdata hold_op.txt v(vref)
 
-alterparam up = 1
-reset
-ac dec 20 1 100meg
-let vu = v(pgc)
-let iu = i(vip)
-set p1 = $curplot
-alterparam up = 0
-alterparam wp = 1
-reset
-ac dec 20 1 100meg
-let vv = v(pgc)
-let iv = i(vip)
-let tl = -1/(1-1/(2*({$p1}.iu*vv - {$p1}.vu*iv) + {$p1}.vu + iv))
-let tdb = db(tl)
-let tph = 180/pi*cph(tl)
-let t0db = tdb[0]
-meas ac fcx when tdb=0 fall=1
-meas ac phx find tph when tdb=0 fall=1
-let pmx = 180 + phx
-set pm_op1 = "$&pmx"
-set fc_op1 = "$&fcx"
-set t0_op1 = "$&t0db"
-echo "op1: T(1 Hz) = $&t0db dB, crossover $&fcx Hz, phase margin $&pmx deg"
-alterparam wp = 0
-* ---- op2
+* ---- op1, broken at PG
 
-alterparam us = 1
+alterparam pg_ac_v = 1
 reset
-ac dec 20 1 100meg
-let vu = v(sgc)
-let iu = i(vis)
-set p1 = $curplot
-alterparam us = 0
-alterparam ws = 1
+ac dec 100 1 100meg
+wrdata loop_op1_v.txt v(xw.pg) i(v.xw.vip)
+alterparam pg_ac_v = 0
+alterparam pg_ac_i = 1
 reset
-ac dec 20 1 100meg
-let vv = v(sgc)
-let iv = i(vis)
-let tl = -1/(1-1/(2*({$p1}.iu*vv - {$p1}.vu*iv) + {$p1}.vu + iv))
-let tdb = db(tl)
-let tph = 180/pi*cph(tl)
-let t0db = tdb[0]
-meas ac fcx when tdb=0 fall=1
-meas ac phx find tph when tdb=0 fall=1
-let pmx = 180 + phx
-set pm_op2 = "$&pmx"
-set fc_op2 = "$&fcx"
-set t0_op2 = "$&t0db"
-echo "op2: T(1 Hz) = $&t0db dB, crossover $&fcx Hz, phase margin $&pmx deg"
-alterparam ws = 0
-* ---- op2cal
+ac dec 100 1 100meg
+wrdata loop_op1_i.txt v(xw.pg) i(v.xw.vip)
+alterparam pg_ac_i = 0
+
+* ---- op2, broken at SG
+
+alterparam sg_ac_v = 1
+reset
+ac dec 100 1 100meg
+wrdata loop_op2_normal_v.txt v(xw.sg) i(v.xw.vis)
+alterparam sg_ac_v = 0
+alterparam sg_ac_i = 1
+reset
+ac dec 100 1 100meg
+wrdata loop_op2_normal_i.txt v(xw.sg) i(v.xw.vis)
+alterparam sg_ac_i = 0
+
+* ---- op2 in CAL
+
 alterparam cal = 1
 alterparam rpg = 1
 alterparam pgh = $pg_hold
-alterparam us = 1
+alterparam pgx = $pg_hold
+alterparam sgx = $sg_pre
 reset
-ac dec 20 1 100meg
-let vu = v(sgc)
-let iu = i(vis)
-set p1 = $curplot
-alterparam us = 0
-alterparam ws = 1
+op
+wrdata hold_cal_op.txt v(vref)
+alterparam sg_ac_v = 1
 reset
-ac dec 20 1 100meg
-let vv = v(sgc)
-let iv = i(vis)
-let tl = -1/(1-1/(2*({$p1}.iu*vv - {$p1}.vu*iv) + {$p1}.vu + iv))
-let tdb = db(tl)
-let tph = 180/pi*cph(tl)
-let t0db = tdb[0]
-meas ac fcx when tdb=0 fall=1
-meas ac phx find tph when tdb=0 fall=1
-let pmx = 180 + phx
-set pm_op2cal = "$&pmx"
-set fc_op2cal = "$&fcx"
-set t0_op2cal = "$&t0db"
-echo "op2cal: T(1 Hz) = $&t0db dB, crossover $&fcx Hz, phase margin $&pmx deg"
-alterparam ws = 0
-let pm2 = min($pm_op2, $pm_op2cal)
-echo "op1_pm_deg = $pm_op1"
-echo "op2_pm_deg = $&pm2"
-echo "op2_pm_normal_deg = $pm_op2"
-echo "op2_pm_cal_deg = $pm_op2cal"
-echo "op1_fc_hz = $fc_op1"
-echo "op2_fc_hz = $fc_op2"
-echo "op2cal_fc_hz = $fc_op2cal"
-echo "op1_t0_db = $t0_op1"
-echo "op2_t0_db = $t0_op2"
+ac dec 100 1 100meg
+wrdata loop_op2_cal_v.txt v(xw.sg) i(v.xw.vis)
+alterparam sg_ac_v = 0
+alterparam sg_ac_i = 1
+reset
+ac dec 100 1 100meg
+wrdata loop_op2_cal_i.txt v(xw.sg) i(v.xw.vis)
 .endc
 .end

@@ -14,6 +14,16 @@ usage: measure.py KIND ARGS...
          [--time time] [--vref v(vref)] [--vdd v(vddr)] [--ready v(ready)]
          [--cal v(caln)] [--bits v(t5n),v(t4n),v(t3n),v(t2n),v(t1n),v(t0n)]
          [--idd i(vramp)] [--at-cal NAME=COL ...]
+  search FILE [--sar CODE] [--window 2e-6] [--time time] [--cal v(cal)]
+         [--reset v(cmprst)] [--cmp v(cmp)] [--vdd v(vdd)]
+         [--bits v(t5),v(t4),v(t3),v(t2),v(t1),v(t0)]
+  psrr   FILE [--y v(vref)] [--f frequency] [--at F] [--input 1]
+  noise  FILE --from F --to F [--y onoise_spectrum] [--f frequency] [--name vn]
+  agree  FILE FILE_HELD --y COL --max REL --name NAME
+  final  FILE --y COL --name NAME
+  startup --temp C --end T --reference LABEL=FILE ... NAME=LABEL:FILE ...
+         [--vref v(vref)] [--vbe v(xw.x)] [--band 0.02] [--share 0.25]
+         [--window 20e-6] [--settle-max 2e-4] [--time time]
 
 Tables are written by ngspice's wrdata after `set wr_singlescale` and
 `set wr_vecnames`: one header line of names, then one row a point. A complex
@@ -379,14 +389,26 @@ def kind_tian(arguments, report):
     if gains[0] <= 0:
         raise Failure("|T| starts at %s dB, not above 0 dB" % fmt(gains[0]))
     logs = [math.log10(f) for f in freqs]
-    cross = next((k for k in range(1, len(freqs)) if gains[k - 1] > 0 >= gains[k]), None)
-    if cross is None:
+    # every passage of |T| through 0 dB, falling or rising: a notch or a
+    # resonance can bring |T| back to 0 dB, and each passage has its own margin
+    passages = [k for k in range(1, len(freqs))
+                if (gains[k - 1] > 0) != (gains[k] > 0)]
+    if not passages:
         raise Failure("|T| never falls through 0 dB (%s dB at %s Hz)"
                       % (fmt(gains[-1]), fmt(freqs[-1])))
-    share    = gains[cross - 1] / (gains[cross - 1] - gains[cross])
-    log_c    = logs[cross - 1] + share * (logs[cross] - logs[cross - 1])
-    phase_c  = phases[cross - 1] + share * (phases[cross] - phases[cross - 1])
-    margin   = 180 + phase_c
+    if gains[-1] > 0:
+        raise Failure("|T| ends above 0 dB (%s dB at %s Hz): the last crossover "
+                      "is beyond the sweep" % (fmt(gains[-1]), fmt(freqs[-1])))
+    margins = []
+    for k in passages:
+        share   = gains[k - 1] / (gains[k - 1] - gains[k])
+        log_k   = logs[k - 1] + share * (logs[k] - logs[k - 1])
+        phase_k = phases[k - 1] + share * (phases[k] - phases[k - 1])
+        margins.append((180 + phase_k, log_k, phase_k))
+    margin, _, _ = min(margins)
+    _, log_c, phase_c = margins[-1]
+    cross = passages[-1]
+    report.integer(name + "_crossings", len(passages))
     report.figure(name + "_fc_hz", 10 ** log_c)
     report.figure(name + "_pm_deg", margin)
 
@@ -607,10 +629,321 @@ def kind_tran(arguments, report):
         report.figure("cal_us", (cal_falls[0] - t_cal) * 1e6)
 
 # ------------------------------------------------------------------------------
+# search: the DC trim search, one transient stepped like the SAR logic
+# ------------------------------------------------------------------------------
+LEVEL_LOW_SHARE  = 0.2    # CMP and trim-bit levels, shares of the supply
+LEVEL_HIGH_SHARE = 0.8
+SEARCH_BITS      = "v(t5),v(t4),v(t3),v(t2),v(t1),v(t0)"
+
+
+def kind_search(arguments, report):
+    files, options = parse_options(arguments, {
+        "time": (1, "time"), "cal": (1, "v(cal)"), "reset": (1, "v(cmprst)"),
+        "cmp": (1, "v(cmp)"), "vdd": (1, "v(vdd)"), "bits": (1, SEARCH_BITS),
+        "window": (1, "2e-6"), "sar": (1, None)}, 1)
+    span    = option_number(options, "window")
+    columns = options["bits"].split(",")
+    if span <= 0:
+        raise Failure("--window must be positive")
+    sar = None
+    if options["sar"] is not None:
+        sar = option_number(options, "sar")
+        if sar != int(sar) or not 0 <= sar < 2 ** len(columns):
+            raise Failure("--sar %s is not a %d-bit code" % (options["sar"], len(columns)))
+        sar = int(sar)
+    table  = Table(files[0])
+    times  = table.real(options["time"])
+    cal    = table.real(options["cal"])
+    reset  = table.real(options["reset"])
+    cmp    = table.real(options["cmp"])
+    supply = table.real(options["vdd"])
+    bits   = [table.real(column) for column in columns]
+    table.need_rows(3, "search")
+    check_ascending(times, options["time"])
+
+    # logic edges once the supply is up (at rest every level sits at half of 0 V)
+    def edges(trace, rising):
+        return [t for t in crossings(times, [v - s / 2 for v, s in zip(trace, supply)],
+                                     rising)
+                if interpolate(times, supply, t) >= LEVEL_HIGH_SHARE * supply[-1]]
+
+    def shares(trace, start, end):
+        """levels against the supply on the rows from start to end"""
+        rows = [k for k, t in enumerate(times) if start <= t <= end]
+        if not rows or supply[rows[0]] <= 0:
+            raise Failure("no rows with a supply from %s to %s us"
+                          % (fmt(start * 1e6), fmt(end * 1e6)))
+        return [trace[k] / supply[k] for k in rows]
+
+    def code_over(start, end, what):
+        code = 0
+        for column, trace in zip(columns, bits):
+            levels = shares(trace, start, end)
+            if min(levels) >= LEVEL_HIGH_SHARE:
+                code = 2 * code + 1
+            elif max(levels) <= LEVEL_LOW_SHARE:
+                code = 2 * code
+            else:
+                raise Failure("%s is not a steady logic level %s" % (column, what))
+        return code
+
+    cal_rises, cal_falls = edges(cal, True), edges(cal, False)
+    if len(cal_rises) != 1 or len(cal_falls) != 1 or cal_falls[0] < cal_rises[0]:
+        raise Failure("CAL must rise once and then fall once (%d rises, %d falls)"
+                      % (len(cal_rises), len(cal_falls)))
+    start, end = cal_rises[0], cal_falls[0]
+    releases = [t for t in edges(reset, False) if start < t < end]
+    closes   = [t for t in edges(reset, True) if start < t]
+    if len(releases) != len(columns):
+        raise Failure("%d comparator releases in CAL, one a bit (%d) expected"
+                      % (len(releases), len(columns)))
+
+    # MSB first: each trial is the bits kept so far plus the bit under test;
+    # CMP high over the end of the trial keeps it, as in the SAR logic
+    code = 0
+    for index, release in enumerate(releases):
+        weight = 2 ** (len(columns) - 1 - index)
+        close  = min([t for t in closes if t > release] + [end])
+        if close - release <= span:
+            raise Failure("trial %d lasts %s us, not longer than the %s us window"
+                          % (index + 1, fmt((close - release) * 1e6), fmt(span * 1e6)))
+        trial = code_over(release, close, "in trial %d" % (index + 1))
+        if trial != code + weight:
+            raise Failure("trial %d ran code %d, the search's rule gives %d"
+                          % (index + 1, trial, code + weight))
+        levels = shares(cmp, close - span, close)
+        if min(levels) >= LEVEL_HIGH_SHARE:
+            code += weight
+        elif max(levels) > LEVEL_LOW_SHARE:
+            raise Failure("CMP undecided over the last %s us of trial %d (%s to %s "
+                          "of the supply)" % (fmt(span * 1e6), index + 1,
+                                               fmt(min(levels)), fmt(max(levels))))
+    final = code_over(times[-1] - span, times[-1], "at the end of the run")
+    if final != code:
+        raise Failure("the run ends at code %d, the search found %d" % (final, code))
+    report.integer("dc_code", code)
+    if sar is not None:
+        report.integer("code_err", abs(sar - code))
+
+# ------------------------------------------------------------------------------
+# psrr: supply rejection from an .ac run with a unit source on the supply
+# ------------------------------------------------------------------------------
+FREQUENCY_TOLERANCE = 1e-6    # relative, a row's frequency against --at
+
+
+def kind_psrr(arguments, report):
+    files, options = parse_options(arguments, {
+        "y": (1, "v(vref)"), "f": (1, "frequency"), "at": (1, None),
+        "input": (1, "1")}, 1)
+    amplitude = option_number(options, "input")
+    if amplitude <= 0:
+        raise Failure("--input must be positive")
+    table = Table(files[0])
+    freqs = table.real(options["f"])
+    outs  = table.complex(options["y"])
+    row   = 0
+    if options["at"] is not None:
+        at   = option_number(options, "at")
+        rows = [k for k, f in enumerate(freqs)
+                if abs(f - at) <= FREQUENCY_TOLERANCE * abs(at)]
+        if not rows:
+            raise Failure("no row at %s Hz (rows from %s to %s Hz)"
+                          % (fmt(at), fmt(min(freqs)), fmt(max(freqs))))
+        row = rows[0]
+    gain = abs(outs[row]) / amplitude
+    if gain == 0:
+        raise Failure("%s is zero at %s Hz" % (options["y"], fmt(freqs[row])))
+    report.figure("psrr_db", -20 * math.log10(gain))
+
+# ------------------------------------------------------------------------------
+# noise: output noise integrated over a band
+# ------------------------------------------------------------------------------
+def power_law_area(f0, p0, f1, p1):
+    """Area under a power density that is a power of f between two points
+    (exact for white and 1/f^n noise); a zero end falls back to a trapezoid."""
+    if p0 <= 0 or p1 <= 0:
+        return (f1 - f0) * (p0 + p1) / 2
+    slope = math.log(p1 / p0) / math.log(f1 / f0)
+    if abs(slope + 1) < 1e-9:
+        return p0 * f0 * math.log(f1 / f0)
+    return p0 * f0 / (slope + 1) * ((f1 / f0) ** (slope + 1) - 1)
+
+
+def power_law_at(f0, p0, f1, p1, f):
+    if p0 <= 0 or p1 <= 0:
+        return p0 + (p1 - p0) * (f - f0) / (f1 - f0)
+    return p0 * (f / f0) ** (math.log(p1 / p0) / math.log(f1 / f0))
+
+
+def kind_noise(arguments, report):
+    files, options = parse_options(arguments, {
+        "y": (1, "onoise_spectrum"), "f": (1, "frequency"), "from": (1, REQUIRED),
+        "to": (1, REQUIRED), "name": (1, "vn")}, 1)
+    name = figure_name(options["name"], "--name")
+    low  = option_number(options, "from")
+    high = option_number(options, "to")
+    if not 0 < low < high:
+        raise Failure("--from %s --to %s is not a positive, ascending band"
+                      % (fmt(low), fmt(high)))
+    table = Table(files[0])
+    freqs = table.real(options["f"])
+    dens  = table.real(options["y"])
+    table.need_rows(2, "noise")
+    for k, f in enumerate(freqs):
+        if f <= 0 or (k and f <= freqs[k - 1]):
+            raise Failure("frequencies are not positive and ascending (row %d)" % (k + 2))
+    for k, d in enumerate(dens):
+        if d < 0:
+            raise Failure("%s is negative at %s Hz: a density in V/sqrt(Hz) is "
+                          "expected" % (options["y"], fmt(freqs[k])))
+    if low < freqs[0] * (1 - FREQUENCY_TOLERANCE) or \
+            high > freqs[-1] * (1 + FREQUENCY_TOLERANCE):
+        raise Failure("the band %s to %s Hz is not within the table's %s to %s Hz"
+                      % (fmt(low), fmt(high), fmt(freqs[0]), fmt(freqs[-1])))
+    low, high = max(low, freqs[0]), min(high, freqs[-1])
+    powers = [d * d for d in dens]
+    total  = 0.0
+    for k in range(1, len(freqs)):
+        f0, f1 = freqs[k - 1], freqs[k]
+        if f1 <= low or f0 >= high:
+            continue
+        a, b   = max(f0, low), min(f1, high)
+        pa     = power_law_at(f0, powers[k - 1], f1, powers[k], a)
+        pb     = power_law_at(f0, powers[k - 1], f1, powers[k], b)
+        total += power_law_area(a, pa, b, pb)
+    report.figure(name + "_uv", math.sqrt(total) * 1e6)
+
+# ------------------------------------------------------------------------------
+# final: the last value of a trace
+# ------------------------------------------------------------------------------
+def kind_final(arguments, report):
+    files, options = parse_options(arguments, {
+        "y": (1, REQUIRED), "name": (1, REQUIRED)}, 1)
+    name   = figure_name(options["name"], "--name")
+    values = Table(files[0]).real(options["y"])
+    report.figure(name, values[-1])
+
+# ------------------------------------------------------------------------------
+# agree: an operating point against the transient that it holds
+# ------------------------------------------------------------------------------
+def kind_agree(arguments, report):
+    files, options = parse_options(arguments, {
+        "y": (1, REQUIRED), "max": (1, REQUIRED), "name": (1, REQUIRED)}, 2)
+    name  = figure_name(options["name"], "--name")
+    limit = option_number(options, "max")
+    value = Table(files[0]).real(options["y"])[-1]
+    held  = Table(files[1]).real(options["y"])[-1]
+    if held == 0:
+        raise Failure("%s ends at zero in %s: no relative difference"
+                      % (options["y"], files[1]))
+    apart = abs(value - held) / abs(held)
+    report.figure(name + "_ppm", apart * 1e6)
+    if apart > limit:
+        raise Failure("%s is %s V in %s against %s V in %s: %s ppm apart, above "
+                      "%s ppm" % (options["y"], fmt(value), files[0], fmt(held),
+                                  files[1], fmt(apart * 1e6), fmt(limit * 1e6)))
+
+# ------------------------------------------------------------------------------
+# startup: cases from zero states against a normal start
+# ------------------------------------------------------------------------------
+BOLTZMANN_PER_CHARGE = 8.617333262e-5    # V/K
+END_TOLERANCE        = 1e-9              # relative, a run's last time against --end
+
+
+def kind_startup(arguments, report):
+    cases, options = parse_options(arguments, {
+        "temp": (1, REQUIRED), "end": (1, REQUIRED), "reference": ("many", None),
+        "time": (1, "time"), "vref": (1, "v(vref)"), "vbe": (1, "v(xw.x)"),
+        "band": (1, "0.02"), "share": (1, "0.25"), "window": (1, "20e-6"),
+        "settle-max": (1, "2e-4")}, None)
+    temp       = option_number(options, "temp")
+    end        = option_number(options, "end")
+    band       = option_number(options, "band")
+    least      = option_number(options, "share")
+    span       = option_number(options, "window")
+    settle_max = option_number(options, "settle-max")
+    if temp <= -273.15:
+        raise Failure("--temp %s C is below absolute zero" % fmt(temp))
+    if span <= 0 or end <= span:
+        raise Failure("--window must be positive and shorter than --end")
+    thermal = BOLTZMANN_PER_CHARGE * (temp + 273.15)
+
+    def trace(path):
+        table = Table(path)
+        times = table.real(options["time"])
+        vrefs = table.real(options["vref"])
+        vbes  = table.real(options["vbe"])
+        table.need_rows(3, "startup")
+        check_ascending(times, options["time"])
+        _, tail = window(times, vrefs, times[-1] - span)
+        last    = vrefs[-1]
+        moved   = max(abs(v - last) for v in tail) / abs(last) if last else math.inf
+        return times, vrefs[-1], vbes[-1], moved
+
+    references = {}
+    for pair in options["reference"] or []:
+        label, equals, path = pair.partition("=")
+        if not equals or not path:
+            raise Failure("--reference '%s' is not LABEL=FILE" % pair)
+        figure_name(label, "--reference")
+        if label in references:
+            raise Failure("reference %s given twice" % label)
+        _, vref, vbe, moved = trace(path)
+        report.figure(label + "_vref_v", vref)
+        report.figure(label + "_settle_ppm", moved * 1e6)
+        if moved > settle_max:
+            raise Failure("the normal start %s moved %s ppm over its last %s us, above "
+                          "%s ppm: no working point to compare with"
+                          % (label, fmt(moved * 1e6), fmt(span * 1e6),
+                             fmt(settle_max * 1e6)))
+        if vref <= 0:
+            raise Failure("the normal start %s ends at VREF %s V" % (label, fmt(vref)))
+        references[label] = (vref, vbe)
+    if not cases:
+        raise Failure("no case given")
+
+    stuck, seen = [], set()
+    for spec in cases:
+        name, equals, rest = spec.partition("=")
+        label, colon, path = rest.partition(":")
+        if not equals or not colon or not path:
+            raise Failure("case '%s' is not NAME=LABEL:FILE" % spec)
+        figure_name(name, "case")
+        if name in seen:
+            raise Failure("case %s given twice" % name)
+        seen.add(name)
+        if label not in references:
+            raise Failure("case %s names reference %s, which is not given" % (name, label))
+        vref_ref, vbe_ref = references[label]
+        times, vref, vbe, moved = trace(path)
+        if times[-1] < end * (1 - END_TOLERANCE):
+            raise Failure("case %s ends at %s us, before %s us: the run stopped"
+                          % (name, fmt(times[-1] * 1e6), fmt(end * 1e6)))
+        off   = (vref - vref_ref) / vref_ref
+        share = math.exp((vbe - vbe_ref) / thermal)
+        report.figure(name + "_vref_v", vref)
+        report.figure(name + "_q1_share", share)
+        report.figure(name + "_settle_ppm", moved * 1e6)
+        reasons = []
+        if abs(off) > band:
+            reasons.append("VREF %s %% from the working point" % fmt(off * 100))
+        if share < least:
+            reasons.append("Q1 at %s of its current" % fmt(share))
+        if moved > settle_max:
+            reasons.append("VREF moved %s ppm over the last %s us"
+                           % (fmt(moved * 1e6), fmt(span * 1e6)))
+        if reasons:
+            stuck.append(name)
+            report.note("%s is stuck: %s" % (name, ", ".join(reasons)))
+    report.integer("stuck_cases", len(stuck))
+
+# ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
 KINDS = {"boxtc": kind_boxtc, "line": kind_line, "tian": kind_tian,
-         "worst": kind_worst, "settle": kind_settle, "tran": kind_tran}
+         "worst": kind_worst, "settle": kind_settle, "tran": kind_tran,
+         "search": kind_search, "psrr": kind_psrr, "noise": kind_noise,
+         "agree": kind_agree, "startup": kind_startup, "final": kind_final}
 
 
 def main(arguments):

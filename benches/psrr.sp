@@ -1,16 +1,23 @@
-Wetgap psrr -- DC power-supply rejection after the DC trim search
-* Calibrates (benches/calib.ctl); the hold inductors then give the .ac the working
-* point that the search's last transient reached; .ac at 1 Hz with 1 V AC on VDD:
-* psrr_db = -20 log10 |v(vref)|.
+Wetgap psrr -- DC supply rejection after the DC trim search
+* ==============================================================================
+* psrr.sp -- supply rejection at 1 Hz after calibration
+* ==============================================================================
+* After the search (benches/calib.ctl) the hold inductors give the operating
+* point that its last transient reached (hold_op.txt, checked against it); an
+* .ac at 1 Hz with 1 V on the supply writes psrr_ac.txt.
+
 .include benches/dut.inc
-.options method=gear reltol=1e-4
-* the DC trim search runs first (its own .control block, executed in order)
+.include benches/hold.inc
+.options method=gear reltol=1e-5 klu
+
 .include benches/calib.ctl
+
 .control
 reset
+op
+wrdata hold_op.txt v(vref)
 alter vdd ac = 1
 ac lin 1 1 1
-let psrr_db = -db(v(vref))
-echo "psrr_db = $&psrr_db"
+wrdata psrr_ac.txt v(vref)
 .endc
 .end

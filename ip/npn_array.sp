@@ -1,17 +1,12 @@
-* npn_array -- the bipolar pair of the Wetgap core (leaf block).
-*   Q1 = K1 diode-connected npn13G2 units at X (emitters to VSS),
-*   Q2 = 8*K1 diode-connected units at YB,
-*   plus 7*K1 units with C = B = E = X that only balance the collector-to-substrate
-*   leakage (design review DR2): X and YB then each carry 8*K1 collector junctions.
-* K1 = 36: sigma(dVBE) of one unit pair measured 4.0 mV (study run, see the design
-*   notes); sigma of the pair ratio is 10 % * sqrt(9/(8*K1)) = 1.8 %, i.e.
-*   0.85 % of the PTAT term, about 0.47 % of VREF at a PTAT share of 0.55.
-* Every unit is its own instance (no m: copies made with m share one mismatch
-*   draw), Nx = 1, selft = 0 (no self-heating: nW per unit, and the HBT
-*   self-heating stalls the solver at zero current and cold, DR10).
-* Ports: X (Q1 collector/base), YB (Q2 collector/base), VSS (emitters, substrate).
+* ==============================================================================
+* npn_array.sp -- the core's 1:8 npn13G2 pair and leakage balance
+* ==============================================================================
+* K1 = 36: sigma(dV_BE) of one unit pair is 3.9 mV (study run), so the K1 : 8 K1
+* ratio errs by 10 % * sqrt(9/(8 K1)) = 1.8 %, about 0.5 % of VREF. Every unit is
+* its own instance (copies made with m share one mismatch draw), Nx = 1, selft = 0
+* (nW a unit, and self-heating stalls the solver at zero current when cold).
 
-* four separate units in parallel (a row of the array)
+* ---- four units ----
 .subckt npn_array_u4 C B E S
 XQa C B E S npn13G2 Nx=1 selft=0
 XQb C B E S npn13G2 Nx=1 selft=0
@@ -19,7 +14,7 @@ XQc C B E S npn13G2 Nx=1 selft=0
 XQd C B E S npn13G2 Nx=1 selft=0
 .ends npn_array_u4
 
-* K1 = 36 separate units (nine rows of four)
+* ---- K1 = 36 units ----
 .subckt npn_array_k1 C B E S
 X1 C B E S npn_array_u4
 X2 C B E S npn_array_u4
@@ -33,9 +28,11 @@ X9 C B E S npn_array_u4
 .ends npn_array_k1
 
 .subckt npn_array X YB VSS
-* Q1: K1 units, diode-connected at X
+
+* ---- Q1: K1 units, diode-connected at X ----
 XQ1 X X VSS VSS npn_array_k1
-* Q2: 8*K1 units, diode-connected at YB (density ratio n = 8)
+
+* ---- Q2: 8 K1 units, diode-connected at YB ----
 XQ2a YB YB VSS VSS npn_array_k1
 XQ2b YB YB VSS VSS npn_array_k1
 XQ2c YB YB VSS VSS npn_array_k1
@@ -44,7 +41,9 @@ XQ2e YB YB VSS VSS npn_array_k1
 XQ2f YB YB VSS VSS npn_array_k1
 XQ2g YB YB VSS VSS npn_array_k1
 XQ2h YB YB VSS VSS npn_array_k1
-* leakage balance: units with C = B = E = X, whose collector-substrate leakage
+
+* ---- leakage balance ----
+* units with C = B = E = X, whose collector-substrate leakage
 * matches most of YB's. 224 and not 7*K1 = 252: the leakage diverted from Q1 also
 * lowers V_BE (and VREF through R2); 28 units fewer raise the PTAT term by as much.
 XQBa X X X VSS npn_array_k1

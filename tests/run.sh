@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
-# tests/run.sh -- what `make test` runs (and so CI): every signoff configuration in
-# signoff/, the project's own checks, then the pending list and a closing count.
+# ==============================================================================
+# run.sh -- what make test and CI run
+# ==============================================================================
 # A check that cannot run counts as failed.
 set -u
 cd "$(dirname "$0")/.."
@@ -9,10 +10,18 @@ start=$(date +%s)
 ok()  { echo "PASS  $1"; pass=$((pass+1)); }
 bad() { echo "FAIL  $1${2:+ -- $2}"; fail=$((fail+1)); }
 mkdir -p build/tests
+PYTHON_EXE=${PYTHON_EXE:-/opt/eda/bin/python3}
 
-# 1. the sign-off: SIGNOFF PASS is signed off; SIGNOFF OPEN means all that failed is pending.
-#    Every configuration in signoff/; a *.limits.toml is the locked part that a
-#    configuration includes, not a configuration of its own.
+# ---- drawn blocks: signoff/core.toml reads build/layout/*.gds ----
+if make layout PYTHON_EXE="$PYTHON_EXE" > build/tests/layout.log 2>&1; then
+  ok "make layout"
+else
+  tail -n 20 build/tests/layout.log; bad "make layout" "see build/tests/layout.log"
+fi
+
+# ---- sign-off: every configuration in signoff/ ----
+# SIGNOFF PASS is signed off; SIGNOFF OPEN means all that failed is pending.
+# A *.limits.toml is the locked part that a configuration includes.
 for cfg in signoff/*.toml; do
   case "$cfg" in *.limits.toml) continue ;; esac
   log=build/tests/$(basename "$cfg" .toml).signoff.log
@@ -27,25 +36,61 @@ for cfg in signoff/*.toml; do
   esac
 done
 
-# 2. the SAR logic synthesises (Yosys, read_slang)
+# ---- the benches' measurement module ----
+if /usr/bin/python3 tests/test_measure.py > build/tests/test_measure.log 2>&1; then
+  ok "tests/test_measure.py: $(tail -n 1 build/tests/test_measure.log)"
+else
+  grep -E '^FAIL' build/tests/test_measure.log
+  bad "tests/test_measure.py" "$(tail -n 1 build/tests/test_measure.log)"
+fi
+
+# ---- own layout rules: their test, then the drawn blocks ----
+if make layout-rules PYTHON_EXE="$PYTHON_EXE" > build/tests/layout_rules.log 2>&1; then
+  ok "make layout-rules"
+else
+  tail -n 20 build/tests/layout_rules.log; bad "make layout-rules" "see build/tests/layout_rules.log"
+fi
+
+# ---- the SAR logic synthesises (Yosys, read_slang) ----
 if yosys -q -l build/tests/yosys.log -p "read_slang rtl/wetgap_ctrl.sv; synth -top wetgap_ctrl; stat" > /dev/null 2>&1; then
   ok "rtl/wetgap_ctrl.sv synthesises"
 else
   bad "rtl/wetgap_ctrl.sv synthesises" "see build/tests/yosys.log"
 fi
 
-# 3. the co-simulated SAR finds a known code against a stand-in comparator
+# ---- the co-simulated SAR against a stand-in comparator ----
+smoke() {  # smoke TARGET UP_AT: runs tb/cosim_smoke.sp, leaves its log in $out
+  out=build/tests/cosim_smoke_$1_$2.log
+  sed "s/^\.param target=.*/.param target=$1/; s/^\.param up_at=.*/.param up_at=$2/" \
+    tb/cosim_smoke.sp > "build/tests/cosim_smoke_$1_$2.sp"
+  ngspice -b "build/tests/cosim_smoke_$1_$2.sp" > "$out" 2>&1
+}
+figure() {  # figure NAME: the value printed as "NAME = value" in $out
+  sed -n "s/^$1 = \([-+0-9.eE]*\)$/\1/p" "$out" | tail -n 1
+}
+high() {  # high VALUE: above half of the 1.2 V supply
+  awk -v v="$1" 'BEGIN { exit !(v > 0.6) }'
+}
+# core_up rises at 20.3 us: the search ends on the target
 for target in 23 0 63; do
-  out=build/tests/cosim_smoke_$target.log
-  sed "s/^\.param target=.*/.param target=$target/" tb/cosim_smoke.sp > build/tests/cosim_smoke_$target.sp
-  ngspice -b build/tests/cosim_smoke_$target.sp > "$out" 2>&1
-  code=$(sed -n 's/^code *= *\([0-9.e+-]*\).*/\1/p' "$out" | tail -n 1)
+  smoke "$target" 20.3u
+  code=$(figure code)
   if [ -n "$code" ] && [ "$(printf '%.0f' "$code")" = "$target" ]; then
     ok "co-simulated SAR finds code $target"
   else
     bad "co-simulated SAR finds code $target" "got '${code:-nothing}' (see $out)"
   fi
 done
+# core_up held low for the whole run: no CAL, no READY
+smoke 23 1
+ready=$(figure ready_max_v); cal=$(figure cal_max_v)
+if [ -z "$ready" ] || [ -z "$cal" ]; then
+  bad "co-simulated SAR waits for core_up" "no ready_max_v or cal_max_v (see $out)"
+elif high "$ready" || high "$cal"; then
+  bad "co-simulated SAR waits for core_up" "READY up to $ready V, CAL up to $cal V (see $out)"
+else
+  ok "co-simulated SAR waits for core_up"
+fi
 
 echo
 echo "---- signoff/pending: the open items, each with its reason"

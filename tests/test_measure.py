@@ -353,6 +353,88 @@ def tian_three_pole_unstable():
      .near("op2_gm_db", -20 * math.log10(t0 / 8), 0.05))
 
 
+def notched(t0, p1, p2, fn, depth):
+    """Two poles and a notch at fn that takes |T| down by `depth` there."""
+    q2 = 0.5
+    q1 = q2 / depth
+    def loop(f):
+        x = f / fn
+        return two_pole(t0, p1, p2)(f) * (1 - x * x + 1j * x / q1) / (1 - x * x + 1j * x / q2)
+    return loop
+
+
+def passage_margins(loop, low, high):
+    """180 + phase at every passage of |loop| through 1: a fine log grid with the
+    phase unwrapped along it, each passage refined by bisection."""
+    grid = decades(low, high, 2000)
+    phases, last = [], None
+    for f in grid:
+        p = math.degrees(cmath.phase(loop(f)))
+        if last is not None:
+            p = last + ((p - last + 180) % 360 - 180)
+        phases.append(p)
+        last = p
+    margins = []
+    for k in range(1, len(grid)):
+        a, b = grid[k - 1], grid[k]
+        if (abs(loop(a)) > 1) == (abs(loop(b)) > 1):
+            continue
+        for _ in range(60):
+            m = math.sqrt(a * b)
+            if (abs(loop(m)) > 1) == (abs(loop(a)) > 1):
+                a = m
+            else:
+                b = m
+        share = math.log(a / grid[k - 1]) / math.log(grid[k] / grid[k - 1])
+        margins.append(180 + phases[k - 1] + share * (phases[k] - phases[k - 1]))
+    return margins
+
+
+@case
+def tian_notch_worst_at_first_passage():
+    # a notch at 10 kHz takes |T| (about 20 dB there) below 0 dB and back:
+    # three passages; the notch's first passage has the smallest margin
+    loop = notched(1000.0, 100.0, 1e7, 1e4, 1 / 30.0)
+    margins = passage_margins(loop, 1, 1e9)
+    assert len(margins) == 3 and min(margins) < margins[-1] - 5, margins
+    run_v, run_i = tian_tables("tian_notch1", loop, decades(1, 1e9, 200))
+    (measure_run("tian", run_v, run_i, "--v", "v(y)", "--i", "i(vi)",
+                 "--name", "op2").passes()
+     .near("op2_crossings", 3, 0).near("op2_pm_deg", min(margins), 0.5))
+
+
+def peaked(t0, p1, p2, fr, height):
+    """Two poles and a resonance at fr that lifts |T| by `height` there."""
+    qa = 1.0
+    qb = qa * height
+    def loop(f):
+        x = f / fr
+        return two_pole(t0, p1, p2)(f) * (1 - x * x + 1j * x / qa) / (1 - x * x + 1j * x / qb)
+    return loop
+
+
+@case
+def tian_peak_worst_at_last_passage():
+    # a resonance at 500 kHz lifts |T| back above 0 dB after the first crossover
+    # (100 kHz, about 100 deg): three passages; the last has the smallest margin
+    loop = peaked(1000.0, 100.0, 1e8, 5e5, 10)
+    margins = passage_margins(loop, 1, 1e9)
+    assert len(margins) == 3 and margins[-1] < min(margins[:-1]) - 5, margins
+    run_v, run_i = tian_tables("tian_peak", loop, decades(1, 1e9, 200))
+    (measure_run("tian", run_v, run_i, "--v", "v(y)", "--i", "i(vi)",
+                 "--name", "op1").passes()
+     .near("op1_crossings", 3, 0).near("op1_pm_deg", margins[-1], 0.5))
+
+
+@case
+def tian_ends_above_0db_fails():
+    # the notch's dip is in the sweep, the last crossover is not
+    loop = notched(1000.0, 100.0, 1e7, 1e4, 1 / 30.0)
+    run_v, run_i = tian_tables("tian_notch_short", loop, decades(1, 3e4))
+    measure_run("tian", run_v, run_i, "--v", "v(y)", "--i", "i(vi)",
+                "--name", "op2").fails("ends above 0 dB")
+
+
 @case
 def tian_starts_below_0db_fails():
     run_v, run_i = tian_tables("tian_low", two_pole(0.5, 100.0, 1e6), decades(1, 1e9))
@@ -668,6 +750,387 @@ def tran_ramp_end_missing_fails():
     measure_run("tran", path).fails("--ramp-end is required")
 
 # ------------------------------------------------------------------------------
+# search
+# ------------------------------------------------------------------------------
+SEARCH_NAMES = ["time", "v(vref)", "v(cmp)", "v(vdd)", "v(cal)", "v(cmprst)",
+                "v(t5)", "v(t4)", "v(t3)", "v(t2)", "v(t1)", "v(t0)"]
+
+
+def search_table(name, target, wrong_trial=None, undecided=None, final=None,
+                 trials=6, mid_bit=None, cal=True):
+    """The DC search's run: code 32 to 400 us, six 20 us trials in CAL (CMPRST
+    high for the first 2 us of each), then the code found to 920 us. The
+    stand-in comparator is high while the trial code is below target + 0.5 and
+    takes 5 us to swing after its release. wrong_trial: a trial that runs the
+    next-lower bit instead; undecided: a trial whose CMP ends at half the supply;
+    final: the code applied after CAL; mid_bit: a trial whose T3 sits at half
+    the supply."""
+    rows, code, found = [], 0, []
+    plan = []
+    for index in range(trials):
+        weight = 2 ** (5 - index)
+        trial  = code + weight
+        if index == wrong_trial:
+            trial = code + weight // 2
+        plan.append(trial)
+        if trial < target + 0.5:
+            code += weight
+    final = code if final is None else final
+    for k in range(int(round(920e-6 / 0.5e-6)) + 1):
+        t       = k * 0.5e-6
+        supply  = 1.2 * min(t / 10e-6, 1.0)
+        in_cal  = cal and 400e-6 <= t < 400e-6 + 20e-6 * trials
+        index   = int((t - 400e-6) // 20e-6) if in_cal else None
+        trial   = plan[index] if in_cal else (32 if t < 400e-6 else final)
+        since   = t - 400e-6 - 20e-6 * index - 2e-6 if in_cal else -1
+        released = in_cal and since >= 0
+        level   = 0.0
+        if released:
+            level = min(since / 5e-6, 1.0) * (1.0 if trial < target + 0.5 else 0.0)
+            if index == undecided:
+                level = 0.5
+        bit_levels = [supply * ((trial >> (5 - b)) & 1) for b in range(6)]
+        if in_cal and index == mid_bit:
+            bit_levels[2] = 0.5 * supply
+        rows.append([t, 0.6, supply * level, supply, supply * in_cal,
+                     0.0 if released else supply] + bit_levels)
+    return write_table(name, SEARCH_NAMES, rows)
+
+
+@case
+def search_known_codes():
+    for target in (0, 1, 22, 32, 41, 62, 63):
+        path = search_table("search_%d.txt" % target, target)
+        (measure_run("search", path).passes().near("dc_code", target, 0)
+         .absent("code_err"))
+
+
+@case
+def search_code_err_both_signs():
+    path = search_table("search_41.txt", 41)
+    measure_run("search", path, "--sar", 38).passes().near("code_err", 3, 0)
+    measure_run("search", path, "--sar", 44).passes().near("code_err", 3, 0)
+
+
+@case
+def search_trial_out_of_rule_fails():
+    # 41 = 0b101001: the third trial must be 40 (32 kept, 16 dropped, 8 on)
+    path = search_table("search_rule.txt", 41, wrong_trial=2)
+    measure_run("search", path).fails("trial 3 ran code 36, the search's rule gives 40")
+
+
+@case
+def search_undecided_fails():
+    path = search_table("search_mid.txt", 41, undecided=3)
+    measure_run("search", path).fails("CMP undecided over the last 2 us of trial 4")
+
+
+@case
+def search_still_moving_fails():
+    # CMP swings for 5 us after its release: a 16 us window sees it move
+    path = search_table("search_41.txt", 41)
+    measure_run("search", path, "--window", 16e-6).fails("CMP undecided")
+
+
+@case
+def search_final_code_differs_fails():
+    path = search_table("search_final.txt", 41, final=40)
+    measure_run("search", path).fails("the run ends at code 40, the search found 41")
+
+
+@case
+def search_five_trials_fails():
+    path = search_table("search_five.txt", 41, trials=5)
+    measure_run("search", path).fails("5 comparator releases in CAL")
+
+
+@case
+def search_cal_never_rises_fails():
+    path = search_table("search_nocal.txt", 41, cal=False)
+    measure_run("search", path).fails("CAL must rise once")
+
+
+@case
+def search_bit_between_levels_fails():
+    path = search_table("search_bit.txt", 41, mid_bit=1)
+    measure_run("search", path).fails("v(t3) is not a steady logic level in trial 2")
+
+
+@case
+def search_sar_not_a_code_fails():
+    path = search_table("search_41.txt", 41)
+    measure_run("search", path, "--sar", 64).fails("not a 6-bit code")
+    measure_run("search", path, "--sar", 12.5).fails("not a 6-bit code")
+
+
+@case
+def search_missing_column_fails():
+    path = search_table("search_41.txt", 41)
+    measure_run("search", path, "--cmp", "v(cmpx)").fails("no column v(cmpx)")
+
+# ------------------------------------------------------------------------------
+# psrr
+# ------------------------------------------------------------------------------
+def psrr_table(name, values, freqs=(1.0, 10.0, 100.0)):
+    rows = [(f, v.real, v.imag) for f, v in zip(freqs, values)]
+    return write_table(name, ["frequency", "v(vref)", "v(vref)"], rows)
+
+
+@case
+def psrr_magnitude_not_real_part():
+    # |0.006 + 0.008j| = 0.01: 40 dB; the real part alone would give 44.4 dB
+    path = psrr_table("psrr_a.txt", [0.006 + 0.008j, 0.05, 0.5])
+    measure_run("psrr", path).passes().near("psrr_db", 40.0, 1e-9)
+
+
+@case
+def psrr_at_named_frequency():
+    path = psrr_table("psrr_a.txt", [0.006 + 0.008j, 0.05, 0.5])
+    (measure_run("psrr", path, "--at", 10).passes()
+     .near("psrr_db", -20 * math.log10(0.05), 1e-7))
+    (measure_run("psrr", path, "--at", 100, "--input", 0.5).passes()
+     .near("psrr_db", 0.0, 1e-7))
+
+
+@case
+def psrr_frequency_not_a_row_fails():
+    path = psrr_table("psrr_a.txt", [0.01, 0.05, 0.5])
+    measure_run("psrr", path, "--at", 50).fails("no row at 50 Hz")
+
+
+@case
+def psrr_real_column_fails():
+    path = write_table("psrr_real.txt", ["frequency", "v(vref)"], [(1.0, 0.01)])
+    measure_run("psrr", path).fails("is not complex")
+
+
+@case
+def psrr_zero_output_fails():
+    path = psrr_table("psrr_zero.txt", [0j, 0.05, 0.5])
+    measure_run("psrr", path).fails("is zero")
+
+# ------------------------------------------------------------------------------
+# noise
+# ------------------------------------------------------------------------------
+def noise_table(name, density, low=0.1, high=1e5, per_decade=20):
+    rows = [(f, density(f)) for f in decades(low, high, per_decade)]
+    return write_table(name, ["frequency", "onoise_spectrum"], rows)
+
+
+@case
+def noise_white_known():
+    # 400 nV/sqrt(Hz) over 0.1 Hz to 100 kHz: 126.49 uV
+    path = noise_table("noise_white.txt", lambda f: 400e-9)
+    (measure_run("noise", path, "--from", 0.1, "--to", 1e5).passes()
+     .near("vn_uv", 400e-9 * math.sqrt(1e5 - 0.1) * 1e6, 1e-6))
+
+
+@case
+def noise_flicker_known():
+    # S^2 = K/f: K ln(f2/f1); 1 uV/sqrt(Hz) at 1 Hz, 6 decades
+    path = noise_table("noise_flicker.txt", lambda f: 1e-6 / math.sqrt(f))
+    (measure_run("noise", path, "--from", 0.1, "--to", 1e5, "--name", "out").passes()
+     .near("out_uv", math.sqrt(1e-12 * math.log(1e6)) * 1e6, 1e-6))
+
+
+@case
+def noise_band_inside_table():
+    # the table from 0.01 Hz to 1 MHz, the band cut between its rows
+    density = lambda f: 200e-9 * math.sqrt(1 + 100 / f)
+    path    = noise_table("noise_wide.txt", density, 0.01, 1e6, 7)
+    exact   = 200e-9 ** 2 * ((3e4 - 0.3) + 100 * math.log(3e4 / 0.3))
+    (measure_run("noise", path, "--from", 0.3, "--to", 3e4).passes()
+     .near("vn_uv", math.sqrt(exact) * 1e6, 0.002 * math.sqrt(exact) * 1e6))
+
+
+@case
+def noise_band_outside_table_fails():
+    path = noise_table("noise_short.txt", lambda f: 400e-9, 1.0, 1e5)
+    measure_run("noise", path, "--from", 0.1, "--to", 1e5).fails("not within the table")
+
+
+@case
+def noise_negative_density_fails():
+    path = noise_table("noise_negative.txt", lambda f: -400e-9)
+    measure_run("noise", path, "--from", 0.1, "--to", 1e5).fails("is negative")
+
+
+@case
+def noise_band_reversed_fails():
+    path = noise_table("noise_white.txt", lambda f: 400e-9)
+    measure_run("noise", path, "--from", 1e5, "--to", 0.1).fails("not a positive")
+
+# ------------------------------------------------------------------------------
+# agree
+# ------------------------------------------------------------------------------
+@case
+def agree_known_both_orders():
+    held = write_table("agree_tran.txt", ["time", "v(vref)"],
+                       [(0.0, 0.0), (1e-6, 0.5), (2e-6, 0.6)])
+    op   = write_table("agree_op.txt", ["v(vref)", "v(vref)"], [(0.60006, 0.60006)])
+    (measure_run("agree", op, held, "--y", "v(vref)", "--max", 2e-4, "--name", "hold")
+     .passes().near("hold_ppm", 100.0, 1e-6))
+    (measure_run("agree", held, op, "--y", "v(vref)", "--max", 2e-4, "--name", "hold")
+     .passes().near("hold_ppm", 0.00006 / 0.60006 * 1e6, 1e-6))
+
+
+@case
+def agree_apart_fails():
+    held = write_table("agree_tran.txt", ["time", "v(vref)"],
+                       [(0.0, 0.0), (1e-6, 0.5), (2e-6, 0.6)])
+    op   = write_table("agree_far.txt", ["v(vref)", "v(vref)"], [(0.5, 0.5)])
+    (measure_run("agree", op, held, "--y", "v(vref)", "--max", 1e-3, "--name", "hold")
+     .fails("apart").near("hold_ppm", 0.1 / 0.6 * 1e6, 1e-3))
+
+
+@case
+def agree_missing_file_fails():
+    held = write_table("agree_tran.txt", ["time", "v(vref)"],
+                       [(0.0, 0.0), (1e-6, 0.5), (2e-6, 0.6)])
+    measure_run("agree", os.path.join(WORK, "no_such_op.txt"), held, "--y", "v(vref)",
+                "--max", 1e-3, "--name", "hold").fails("cannot read")
+
+# ------------------------------------------------------------------------------
+# final
+# ------------------------------------------------------------------------------
+@case
+def final_takes_the_last_row():
+    # rising to 0.6012: the last row, not the first, the largest or the mean
+    path = write_table("final.txt", ["time", "v(vref)"],
+                       [(0.0, 0.0), (1e-6, 0.7), (2e-6, 0.6012)])
+    (measure_run("final", path, "--y", "v(vref)", "--name", "vref").passes()
+     .near("vref", 0.6012, 1e-12))
+
+
+@case
+def final_missing_column_fails():
+    path = write_table("final.txt", ["time", "v(vref)"],
+                       [(0.0, 0.0), (1e-6, 0.7), (2e-6, 0.6012)])
+    measure_run("final", path, "--y", "v(out)", "--name", "vref").fails("no column v(out)")
+
+
+@case
+def final_garbled_fails():
+    measure_run("final", case_file("tc_garbled.txt"), "--y", "vref_v",
+                "--name", "vref").fails("not a number")
+
+# ------------------------------------------------------------------------------
+# startup
+# ------------------------------------------------------------------------------
+VREF_WORKING = 0.6
+VBE_WORKING  = 0.52
+
+
+def start_table(name, vref_end, vbe_end, end=200e-6, tau=10e-6, ripple=0.0,
+                step=0.5e-6):
+    rows = []
+    for k in range(int(round(end / step)) + 1):
+        t     = k * step
+        share = 1 - math.exp(-t / tau)
+        wave  = ripple * math.sin(2 * math.pi * t / 9e-6)
+        rows.append((t, vref_end * share + wave, vbe_end * share))
+    return write_table(name, ["time", "v(vref)", "v(xw.x)"], rows)
+
+
+def thermal_voltage(temp):
+    return 8.617333262e-5 * (temp + 273.15)
+
+
+def startup_run(temp, *cases, references=None):
+    references = references or [("pos", start_table("ref_pos.txt", VREF_WORKING,
+                                                     VBE_WORKING, end=300e-6))]
+    arguments = ["startup", "--temp", temp, "--end", 200e-6]
+    for label, path in references:
+        arguments += ["--reference", "%s=%s" % (label, path)]
+    return measure_run(*(arguments + list(cases)))
+
+
+@case
+def startup_all_started():
+    a = start_table("start_a.txt", VREF_WORKING, VBE_WORKING)
+    b = start_table("start_b.txt", VREF_WORKING * 1.015, VBE_WORKING + 0.002)
+    c = start_table("start_c.txt", VREF_WORKING * 0.985, VBE_WORKING - 0.002)
+    (startup_run(27, "pos_a=pos:" + a, "pos_b=pos:" + b, "pos_c=pos:" + c).passes()
+     .near("stuck_cases", 0, 0).near("pos_vref_v", VREF_WORKING, 1e-8)
+     .near("pos_b_vref_v", VREF_WORKING * 1.015, 1e-8)
+     .near("pos_c_q1_share", math.exp(-0.002 / thermal_voltage(27)), 1e-7))
+
+
+@case
+def startup_vref_band_both_signs():
+    high = start_table("start_high.txt", VREF_WORKING * 1.025, VBE_WORKING)
+    low  = start_table("start_low.txt", VREF_WORKING * 0.975, VBE_WORKING)
+    (startup_run(27, "pos_a=pos:" + high).passes().near("stuck_cases", 1, 0)
+     .says("pos_a is stuck: VREF 2.5 %"))
+    (startup_run(27, "pos_a=pos:" + low).passes().near("stuck_cases", 1, 0)
+     .says("pos_a is stuck: VREF -2.5 %"))
+
+
+@case
+def startup_q1_share_uses_temperature():
+    # 40 mV under the working V_BE: 0.213 of the current at 27 C, 0.311 at 125 C
+    path = start_table("start_vbe.txt", VREF_WORKING, VBE_WORKING - 0.040)
+    (startup_run(27, "pos_d=pos:" + path).passes().near("stuck_cases", 1, 0)
+     .near("pos_d_q1_share", math.exp(-0.040 / thermal_voltage(27)), 1e-7)
+     .says("Q1 at 0.212993"))
+    (startup_run(125, "pos_d=pos:" + path).passes().near("stuck_cases", 0, 0)
+     .near("pos_d_q1_share", math.exp(-0.040 / thermal_voltage(125)), 1e-7))
+
+
+@case
+def startup_cycling_case_is_stuck():
+    # VREF at the working point on average, a 1 mV ripple of 9 us
+    path = start_table("start_cycle.txt", VREF_WORKING, VBE_WORKING, ripple=1e-3)
+    (startup_run(27, "neg_b=pos:" + path).passes().near("stuck_cases", 1, 0)
+     .says("moved"))
+
+
+@case
+def startup_each_case_against_its_reference():
+    # the case sits at the negative-offset start's point, 5 % under the positive's
+    references = [("pos", start_table("ref_pos.txt", 0.6, VBE_WORKING, end=300e-6)),
+                  ("neg", start_table("ref_neg.txt", 0.57, VBE_WORKING, end=300e-6))]
+    path = start_table("start_neg.txt", 0.57, VBE_WORKING)
+    (startup_run(27, "neg_a=neg:" + path, references=references).passes()
+     .near("stuck_cases", 0, 0).near("neg_vref_v", 0.57, 1e-8))
+    (startup_run(27, "neg_a=pos:" + path, references=references).passes()
+     .near("stuck_cases", 1, 0))
+    (startup_run(27, "neg_a=neg:" + path, "pos_a=pos:" + path,
+                 references=references).passes().near("stuck_cases", 1, 0))
+
+
+@case
+def startup_case_stopped_fails():
+    path = start_table("start_short.txt", VREF_WORKING, VBE_WORKING, end=150e-6)
+    startup_run(27, "pos_a=pos:" + path).fails("the run stopped")
+
+
+@case
+def startup_reference_unsettled_fails():
+    reference = start_table("ref_slow.txt", VREF_WORKING, VBE_WORKING, end=300e-6,
+                            tau=100e-6)
+    path = start_table("start_a.txt", VREF_WORKING, VBE_WORKING)
+    startup_run(27, "pos_a=pos:" + path,
+                references=[("pos", reference)]).fails("no working point")
+
+
+@case
+def startup_unknown_reference_fails():
+    path = start_table("start_a.txt", VREF_WORKING, VBE_WORKING)
+    startup_run(27, "pos_a=neg:" + path).fails("which is not given")
+
+
+@case
+def startup_garbled_case_fails():
+    startup_run(27, "pos_a=pos:" + case_file("tc_garbled.txt")).fails("not a number")
+    startup_run(27, "pos_a=" + case_file("tc_garbled.txt")).fails("NAME=LABEL:FILE")
+
+
+@case
+def startup_no_case_fails():
+    startup_run(27).fails("no case given")
+
+# ------------------------------------------------------------------------------
 # ngspice's own tables (tests/cases/measure/rc.sp)
 # ------------------------------------------------------------------------------
 RC_TAU    = 1e3 * 159.1549431e-9
@@ -702,6 +1165,7 @@ def ngspice_headers():
         "temp.txt":   ["temp-sweep", "v(mid)"],
         "tran.txt":   ["time", "v(out)", "i(v1)"],
         "ac.txt":     ["frequency", "v(out)", "v(out)", "i(v1)", "i(v1)"],
+        "noise.txt":  ["frequency", "onoise_spectrum"],
         "loop_v.txt": ["frequency", "v(y)", "v(y)", "i(vi)", "i(vi)"],
         "loop_i.txt": ["frequency", "v(y)", "v(y)", "i(vi)", "i(vi)"]}
     for name, names in expected.items():
@@ -759,6 +1223,23 @@ def ngspice_complex_columns_real_then_imaginary():
 def ngspice_real_column_refuses_complex():
     measure_run("line", spice_file("ac.txt"), "--x", "frequency", "--y", "v(out)",
                 "--nominal", 10).fails("is complex")
+
+
+@case
+def ngspice_psrr_on_ac_run():
+    # |v(out)| = 1/sqrt(2) at the RC's 1 kHz corner, V1's AC amplitude 1
+    (measure_run("psrr", spice_file("ac.txt"), "--y", "v(out)", "--at", 1000).passes()
+     .near("psrr_db", 10 * math.log10(2), 1e-4))
+
+
+@case
+def ngspice_noise_of_rc():
+    # 4kTR / (1 + (f/fc)^2) integrated: 4kTR fc (atan(f2/fc) - atan(f1/fc))
+    four_kt_r = 4 * 1.380649e-23 * 300.15 * 1e3
+    exact     = four_kt_r * RC_CORNER * (math.atan(1e5 / RC_CORNER)
+                                         - math.atan(10 / RC_CORNER))
+    (measure_run("noise", spice_file("noise.txt"), "--from", 10, "--to", 1e5).passes()
+     .near("vn_uv", math.sqrt(exact) * 1e6, 0.002 * math.sqrt(exact) * 1e6))
 
 
 @case

@@ -4,7 +4,8 @@
 * An RC low-pass (1 kohm, 159.155 nF: -3 dB at 1 kHz, tau 159.155 us), a divider
 * with a temperature coefficient, and a two-pole loop of behavioural sources
 * broken by a Tian probe (series Vi, shunt Ii at node Y). Writes, in the run's
-* folder: dc.txt, temp.txt, tran.txt (real), ac.txt, loop_v.txt, loop_i.txt (complex).
+* folder: dc.txt, temp.txt, tran.txt, noise.txt (real), ac.txt, loop_v.txt,
+* loop_i.txt (complex).
 
 * ---- RC low-pass
 V1    IN   0    dc 1.2 ac 1 pwl(0 0 1n 1)
@@ -43,6 +44,10 @@ tran 1u 1m 0 1u
 wrdata tran.txt v(out) i(v1)
 ac dec 20 10 100k
 wrdata ac.txt v(out) i(v1)
+* R1's noise at OUT, 10 Hz to 100 kHz; the spectrum is the plot before the totals
+noise v(out) V1 dec 20 10 100k
+setplot previous
+wrdata noise.txt onoise_spectrum
 * Tian: voltage injection, then current injection
 ac dec 20 10 10meg
 wrdata loop_v.txt v(y) i(vi)

@@ -3,6 +3,7 @@
 #   make test                      what CI runs: every signoff configuration, own checks, pending list
 #   make sim BENCH=tc CORNER=tt    one bench at one corner (signoff sim)
 #   make study, make study-mm      the study runs behind the sizes (design notes)
+#   make crossings                 the ranges' crossing corners, outside CI (design notes)
 #   make cosim                     the SAR logic compiled for ngspice's d_cosim (Icarus)
 #   make layout                    the core's leaf blocks, build/layout/{cell}.gds (KLayout)
 #   make layout-rules              own LU.b and wide-metal checks: their test, then the blocks
@@ -15,7 +16,7 @@ BENCH   ?=
 CORNER  ?= tt
 PY      ?= /usr/bin/python3
 
-.PHONY: all demo test sim study study-mm cosim deps clean layout layout-rules core-signoff
+.PHONY: all demo test sim study study-mm crossings cosim deps clean layout layout-rules core-signoff
 
 all: cosim
 
@@ -54,6 +55,10 @@ study:
 # DR1: each device group's share of sigma(VREF) (kit's per-instance mm_ok)
 study-mm:
 	bash benches/study/mm_groups.sh 20
+
+# slow-cold, fast-hot at 1.08 V, and MOS against passives (benches/study/crossings.toml)
+crossings: cosim
+	-signoff sim benches/study/crossings.toml loop startup tran -j 3 --schematic --out build/crossings
 
 PYTHON_EXE ?= /opt/eda/bin/python3
 LAYOUT_CELLS := npn_array sub_mirror op1_pair

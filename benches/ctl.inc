@@ -14,14 +14,33 @@
 Vdd   VDD    0    pwl(0 {supply_start*vdd} 10u {vdd}) dc {vdd}
 
 * ---- control inputs, static levels
-Vcal  CAL    0    {cal*vdd}
-Vcr   CMPRST 0    {(1-cal)*vdd}
-Vt5   T5     0    {b5*vdd}
-Vt4   T4     0    {b4*vdd}
-Vt3   T3     0    {b3*vdd}
-Vt2   T2     0    {b2*vdd}
-Vt1   T1     0    {b1*vdd}
-Vt0   T0     0    {b0*vdd}
+* 1 kohm and 20 fF, as the logic's outputs in the tran bench: a level that the
+* search alters between two steps then reaches the circuit as an edge of 20 ps
+* rather than a jump
+Vcal  CALS   0    {cal*vdd}
+Vcr   CRS    0    {(1-cal)*vdd}
+Vt5   T5S    0    {b5*vdd}
+Vt4   T4S    0    {b4*vdd}
+Vt3   T3S    0    {b3*vdd}
+Vt2   T2S    0    {b2*vdd}
+Vt1   T1S    0    {b1*vdd}
+Vt0   T0S    0    {b0*vdd}
+Rcal  CALS   CAL    1k
+Rcr   CRS    CMPRST 1k
+Rt5   T5S    T5     1k
+Rt4   T4S    T4     1k
+Rt3   T3S    T3     1k
+Rt2   T2S    T2     1k
+Rt1   T1S    T1     1k
+Rt0   T0S    T0     1k
+Ccal  CAL    0    20f
+Ccr   CMPRST 0    20f
+Ct5   T5     0    20f
+Ct4   T4     0    20f
+Ct3   T3     0    20f
+Ct2   T2     0    20f
+Ct1   T1     0    20f
+Ct0   T0     0    20f
 
 * ---- PG hold of the search's trials
 Vpgh  PGH    0    {pgh}

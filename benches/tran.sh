@@ -10,12 +10,16 @@
 #         search on the same circuit): the transient's figures, dc_code, code_err
 #   mc    tran_run.sp alone, 220 us: vref (final), vref_uncal (at CAL's rise),
 #         code, t_ready_us
+#   offset  the transient twice with op1's offset forced to +4 and -4 sigma
+#         (benches/tran_open.inc), 300 us each: each run's figures with pos_ and
+#         neg_, then the worse of the two for t_ready_us, vref_error_mv and the
+#         VREF error at READY's edge (ready_err_hi_pct, ready_err_lo_pct)
 # d_cosim's Icarus run cannot be restarted after a transient, so the search has
 # a deck of its own. A deck that fails, stops or logs an error, or a figure that
 # cannot be made, exits non-zero: the run then gives no figure.
 set -uo pipefail
 mode=${1:?mode: tran or mc}
-case $mode in tran|mc) ;; *) echo "tran.sh: unknown mode '$mode'" >&2; exit 2 ;; esac
+case $mode in tran|mc|offset) ;; *) echo "tran.sh: unknown mode '$mode'" >&2; exit 2 ;; esac
 root=$(pwd)
 run=${SIGNOFF_DIR:?}
 vvp=$root/build/cosim/wetgap_ctrl.vvp
@@ -47,6 +51,19 @@ deck() {  # deck TITLE FILE...: the title, header, leaf cells, then the files
 }
 deck "Wetgap tran: start-up and calibration with the SAR" \
   benches/tran.inc benches/tran_sar.inc benches/tran.ctl > "$run/tran_run.sp"
+if [ "$mode" = offset ]; then
+  # op1 with a source in series with the pair's inverting gate (INN side)
+  sed 's/^XP \(DA DB GA\) INN \(S op1_pair\)$/XP \1 INNV \2\nVos INN INNV dc {vos}/' \
+    ip/op1.sp > "$run/op1_offset.sp"
+  grep -q '^Vos INN INNV' "$run/op1_offset.sp" \
+    || { echo "tran.sh: ip/op1.sp has no line 'XP DA DB GA INN S op1_pair'" >&2; exit 2; }
+  for sign in pos neg; do
+    deck "Wetgap tran: op1's offset forced, $sign" \
+      benches/tran_open.inc benches/tran_sar.inc benches/tran.ctl \
+      | sed "s#OP1_COPY#$run/op1_offset.sp#; s#OFFSET_SIGN#$([ $sign = pos ] && echo 1 || echo -1)#" \
+      | sed "s#tran_wave.txt#tran_wave_$sign.txt#" > "$run/tran_$sign.sp"
+  done
+fi
 deck "Wetgap tran: DC trim search on the same circuit" \
   benches/tran.inc benches/tran_dc.inc benches/calib.ctl > "$run/dc_run.sp"
 
@@ -70,6 +87,29 @@ simulate() {  # simulate NAME SECONDS: ngspice on NAME.sp, then its log checked
 measure() {
   /usr/bin/python3 benches/measure.py "$@"
 }
+
+if [ "$mode" = offset ]; then
+  status=0
+  declare -A got
+  for sign in pos neg; do
+    simulate "tran_$sign" 1200 || { status=1; continue; }
+    figures=$(measure tran "$run/tran_wave_$sign.txt" --ramp-end 10e-6 --vdd 'v(vdd)' \
+                --idd 'i(vdd)') || status=1
+    sed "s/^/${sign}_/" <<< "$figures"
+    for name in t_ready_us vref_error_mv vref_ready_err_pct; do
+      got[$sign.$name]=$(sed -n "s/^$name = //p" <<< "$figures")
+    done
+  done
+  [ $status -eq 0 ] || exit 1
+  worst() {  # worst --min|--max OUT NAME
+    measure worst "$1" "pos=${got[pos.$3]}" "neg=${got[neg.$3]}" --out "$2" || status=1
+  }
+  worst --max t_ready_us t_ready_us
+  worst --max vref_error_mv vref_error_mv
+  worst --max ready_err_hi_pct vref_ready_err_pct
+  worst --min ready_err_lo_pct vref_ready_err_pct
+  exit $status
+fi
 
 simulate tran_run 1200 || exit 1
 figures=$(measure tran "$run/tran_wave.txt" --ramp-end 10e-6 --vdd 'v(vdd)' \

@@ -5,11 +5,11 @@
 * to the control inputs through 1 ohm.
 
 .include benches/ctl.inc
-Rcal  CAL    CALN 1
-Rcr   CMPRST CRN  1
-Rt5   T5     T5N  1
-Rt4   T4     T4N  1
-Rt3   T3     T3N  1
-Rt2   T2     T2N  1
-Rt1   T1     T1N  1
-Rt0   T0     T0N  1
+Rcaln CAL    CALN 1
+Rcrn  CMPRST CRN  1
+Rt5n  T5     T5N  1
+Rt4n  T4     T4N  1
+Rt3n  T3     T3N  1
+Rt2n  T2     T2N  1
+Rt1n  T1     T1N  1
+Rt0n  T0     T0N  1

@@ -1,10 +1,12 @@
 #!/usr/bin/env bash
-# Study (DR1): each device group's share of sigma(VREF), through the kit's
-# per-instance mm_ok. For each group, copies of ip/*.sp are written to
-# build/study/mm_GROUP/ with mm_ok=0 on every kit device outside the group, and
-# the mc bench runs on them with fixed-seed samples; group "all" keeps every one.
+# ==============================================================================
+# mm_groups.sh -- each device group's share of sigma(VREF)
+# ==============================================================================
 # usage: benches/study/mm_groups.sh [SAMPLES]     (default 20; make study-mm)
-set -euo pipefail
+# Copies of ip/*.sp in build/study/mm_GROUP/ keep the kit's mismatch (mm_ok)
+# on one group only; group "all" keeps every device's. A group whose run gives
+# no sigma is reported as such and the study goes on to the next.
+set -uo pipefail
 cd "$(dirname "$0")/../.."
 n=${1:-20}
 mk() {  # mk GROUP FILE_RE LINE_RE: mm_ok=0 on kit devices not in files FILE_RE on lines LINE_RE
@@ -19,8 +21,10 @@ mk() {  # mk GROUP FILE_RE LINE_RE: mm_ok=0 on kit devices not in files FILE_RE 
 }
 run() {  # run GROUP: the mc bench on build/study/mm_GROUP
   rm -f build/study/mm_cur; ln -s "mm_$1" build/study/mm_cur
-  signoff sim benches/study/study.toml mm --corner tt --samples "$n" --out "build/study/run_$1" \
-    | grep -E '^mm tt mismatch' | sed "s/^/$1: /"
+  signoff sim benches/study/study.toml mm --corner tt --samples "$n" \
+    --out "build/study/run_$1" > "build/study/run_$1.log" 2>&1
+  grep -E 'row mm_sigma' "build/study/run_$1.log" | sed "s/^/$1: /" \
+    || echo "$1: no sigma (see build/study/run_$1.log)"
 }
 mk all '.' '.'
 mk npn '^npn_array\.sp$' '.'

@@ -1,9 +1,11 @@
 # Wetgap design notes
 
 Design failures met while building Wetgap, each with its cause and its fix, and the
-study runs behind the sizes. Each figure names the run that made it.
+study runs behind the sizes. Each figure names the run that made it. Section 2 holds
+the first release's notes as they were written then; several of its circuits were
+rebuilt in the second release (section 3), whose notes say which.
 
-## Study runs (make study)
+## 1. Study runs (make study)
 
 - **σ(ΔV_BE) of one npn13G2 unit pair**, 4.5 nA per unit (the current of one Q1/Q2
   unit at tt, 27 C), 50 fixed-seed mismatch samples: σ = 3.93 mV
@@ -20,7 +22,7 @@ study runs behind the sizes. Each figure names the run that made it.
   125 C (447 ppm/C); a sweep of R1's length (1800, 2000, 2200 µm) put zero slope at
   1930 µm, and RF = 1311 µm then gives 601.9 mV; box TC 21.7 ppm/C with ideal amps.
 
-## Design failures
+## 2. Design failures of the first release
 
 The failures below were met while bringing the whole circuit up at tt (release 1). The
 runs were transients of the whole circuit from the 10 us supply ramp with the trim
@@ -80,16 +82,6 @@ standalone op1/op2 decks; each note says what was seen there.
    100 C, scratch transients of the tran bench's circuit at code 32). The plan's SG
    preset (MN5 diode-connected during start-up) was dropped with the digital START:
    switching op2's output around it was part of the cycling.
-16. **Settling slower than the plan's SAR counts.** After start-up the loops settle
-    with a time constant of about 18 us at tt (op2's normal-mode loop: its gain is a
-    quarter of the CAL-mode gain, and the CAL mode sets how fast op2 may be, DR8).
-    With SETTLE 40 / BIT 6 / RESETTLE 30 cycles, READY rose with VREF 13.9 % low
-    (t_ready 179.7 us, tran at tt). The counts are now SETTLE 20, BIT 4 (O2 moves
-    about 50 mV a LSB in 4 us), RESETTLE 85: t_ready 143.5 us at tt, VREF 0.09 % from
-    final at READY. The price: CAL runs on an unsettled part (VREF 34 % low at CAL
-    start, op1's tail then off its final value), and the SAR code is 2 to 7 LSB from
-    the DC search's (code_err, open). Faster settling (an SG preset, or op2 made
-    faster in normal mode only) is the next step.
 10. **No DC operating point.** Newton, gmin and source stepping fail on the whole
     circuit from any node set tried; with PG held by a source, Newton converges in
     13 s; ngspice's transient operating point (optran) stops on 'timestep too small'.
@@ -121,6 +113,16 @@ standalone op1/op2 decks; each note says what was seen there.
 15. **Start-up pull-down leaking at 100 C.** A w=40u l=2u NMOS off leaked 0.7 uA at
     100 C and 1.35 uA at 125 C into PG, which op1 could not outweigh (VREF 0.79 V at
     100 C). Fix: two w=3u l=1u in series (stack), about 10 nA at 125 C.
+16. **Settling slower than the plan's SAR counts.** After start-up the loops settle
+    with a time constant of about 18 us at tt (op2's normal-mode loop: its gain is a
+    quarter of the CAL-mode gain, and the CAL mode sets how fast op2 may be, DR8).
+    With SETTLE 40 / BIT 6 / RESETTLE 30 cycles, READY rose with VREF 13.9 % low
+    (t_ready 179.7 us, tran at tt). The counts are now SETTLE 20, BIT 4 (O2 moves
+    about 50 mV a LSB in 4 us), RESETTLE 85: t_ready 143.5 us at tt, VREF 0.09 % from
+    final at READY. The price: CAL runs on an unsettled part (VREF 34 % low at CAL
+    start, op1's tail then off its final value), and the SAR code is 2 to 7 LSB from
+    the DC search's (code_err, open). Faster settling (an SG preset, or op2 made
+    faster in normal mode only) is the next step.
 17. **A zero state with SG high.** A tc run whose transient started from the previous
     temperature's last state (ngspice's uic without reset) left SG charged while the
     supply ramped: the mirrors then sank every branch's current, X = Y = W near 0 V,
@@ -143,3 +145,89 @@ standalone op1/op2 decks; each note says what was seen there.
     run of `.ci/run` on a clean clone, commit 753645c. op1's margin does not rest on
     Cc in this design (design notes 9: op1 is the fast loop); a fault that moves a
     margin the design depends on is still to be chosen (note on the issue).
+
+## 3. Design failures of the second release
+
+The second release rebuilt the start-up, op1's output stage, op2 and the SAR's
+sequence after the review of the first release (its cases R3-1 to R3-10). The runs
+were scratch transients of the whole circuit from the 10 us ramp (the tran bench's
+circuit, trim at code 32, or with the SAR in d_cosim), standalone Tian loop decks and,
+once the benches were rebuilt, `signoff sim signoff/wetgap.toml BENCH --corner C`
+(schematic, 2026-12-25), called "bench runs" below.
+
+20. **CAL ran on an unsettled core (R3-1).** The core conducted only about 10 us
+    after the ramp, the loops then settled with a time constant near 20 us, and the
+    SAR's fixed SETTLE count started CAL with VREF 19 to 79 % low. Fix: a start-up
+    that pulls PG in proportion to the deficit of sensed bipolar current and presets
+    SG under its final value; a core-up flag (UP, the sense against twice the
+    threshold, delayed by a 1 pF capacitor) that the logic synchronises and waits for
+    before it counts SETTLE; op2 cut to a quarter of its gm in CAL by a degeneration
+    resistor, so its normal-mode loop could be made faster. Counts SETTLE 30, RST 1,
+    BIT 2, RESETTLE 50 cycles. Bench runs: t_ready 110.5 / 117.5 / 107.5 us, SAR code
+    equal to the DC search's at tt, ss_cold and ff_hot (code_err 0).
+21. **VREF drooped at the hot end (R3-5).** Collector-substrate leakage diverted from
+    Q1 lowers V_BE as well as unbalancing the pair. With 252 balance units the core
+    with ideal amplifiers had a box TC of 32 ppm/C; with 224 it is 11.8 ppm/C
+    (scratch run, logistic amplifiers, tt). The start-up's PG pull-down leaks a few nA
+    at 125 C; a replica of its stack on op1's PMOS mirror node cancels it. The
+    subtraction mirror's gate leakage (20 nA on SG at ff_hot) became an offset of op2;
+    four dummy gates on op2's diode node DD cancel it. Bench runs: tc 18.3 ppm/C at tt,
+    22.9 ppm/C at ss_cold, 76.6 ppm/C at ff_hot (open, section 4).
+22. **op2's tail from op1's bias starved it.** A tail copied from the bipolar sense
+    or from SG alone left op2 without current while SG was preset low. Fix: a split
+    tail from two subtraction-mirror units (each side its own source, so each half of
+    the load runs at MN5's unit density) with a small floor from PG.
+23. **op2's slew and overshoot killed the core.** Released together with PG, op2 met
+    W a volt above Y while I_P overshot, slewed SG past the working point, the mirrors
+    took all of I_P and op1 was blind. Fix: SG preset from a replica of the mirror
+    unit while UP is low, and UP delayed after the raw flag.
+24. **VCP put MPO in triode.** A 1u/20u PMOS diode sat at VDD - 0.48 V and left
+    op1's output PMOS no V_SD; PG stuck near VDD. Fix: a 0.15u/20u diode in strong
+    inversion fed by a local three-stack reference (VDD - 0.6 to 0.75 V).
+25. **VCN at ss_cold.** A single long diode left op1's cascode gate at 0.08 V over
+    MNO's V_GS at ss_cold (PG only 0.44 V) and MNO went into triode. Fix: a copy of
+    the cascode on a copy of the load at the load's current.
+26. **op2's pair without headroom at ff_hot.** With taps at 0.45 of R2 the pair's
+    drains were 0.12 V under its sources at ff_hot (7 dB of loop gain). Fix: op2 on
+    its own taps at 0.62 (YT2, WT), op1 keeps 0.45.
+27. **Preset switch leakage.** With its gate node left to fall to VSS after UP, the
+    SG preset switch leaked 20 to 30 nA from SG at ff_hot (4 mV at W). Fix: a unit
+    replica at I_ref keeps that node 40 mV under SG.
+28. **Narrow-width offset in op2's mirror.** A 28u-wide load sat 55 mV under SG at
+    ff_hot against the 3u units of the subtraction mirror (1.2 mV offset). Fix: the
+    load built of the mirror's own units.
+29. **A 14 mV offset of op2 in CAL.** Cutting op2's tail in CAL dropped the pair's
+    sources until the pair was in triode. Fix: the degeneration resistor of note 20,
+    which changes no current.
+30. **Tap pole from a large op2 pair.** 1000 um2 a side put a pole near 170 kHz on
+    the taps and op2's CAL loop rang near 80 kHz. Fix: 250 um2 a side.
+31. **UP high during the ramp.** An NMOS capacitor to VSS held the delay node low
+    while the pull-up was still below threshold, so UP rose at 0.5 V of supply. Fix: a
+    PMOS capacitor to VDD.
+32. **Slow preset mirror.** A 1u/10u mirror took tens of microseconds to turn on.
+    Fix: short devices.
+33. **'timestep too small' (R3-9).** Transients from rest stopped on an npn13G2 of
+    Q1, or on node UP, at 0.8 to 16 us and in the search's trials. Gear integration
+    with KLU removed most; at ss_cold the startup, tc and noise benches still stopped
+    (bench runs). An rshunt of 1 Tohm on every node (1 pA/V, far under the nA
+    currents of the core) let all three run; in a copy of the startup deck's failing
+    case, a maximum step of 0.1 us or trapezoidal integration also ran. The search's
+    control levels now reach the circuit through 1 kohm and 20 fF, as the logic's do.
+    Every bench stops with an error when its transient ends early, and signoff then
+    takes no figure.
+34. **Non-quasi-static MOS (second review, case 3).** The loop and tran benches were
+    run at tt on a copy with the kit's ``rfmode=1`` (NQS PSP) on the core's PMOS
+    sources and the subtraction mirror's units, against the same benches on the
+    quasi-static schematic (bench runs, dense loop sweep). op1's margin rose from
+    67.3 to 72.3 deg and op2's (CAL) from 52.3 to 59.8 deg; the loop gains at 1 Hz did
+    not move (48.7 and 50.1 dB); the tran figures did not move (t_ready 110.5 us,
+    code 31, VREF 605.6 mV against 605.8 mV). No margin rests on the quasi-static
+    model, so no row was added. In that copy the DC search first stopped on
+    'timestep too small' at node Y during a trial; with the control edges of note 33
+    it ran.
+35. **A forced offset outside the calibration.** The first forced-offset run put the
+    offset source in series with op1's input, ahead of the CAL input switches; the
+    calibration then never saw it (code 31 at +4 sigma, VREF 67 mV low). The offset
+    is now forced behind the switches, in series with the pair's gate, in a copy of
+    op1 that the bench writes (benches/tran.sh); at +4 sigma the SAR finds code 5 and
+    VREF ends 1.3 mV from 600 mV (tran_offset at tt).

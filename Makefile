@@ -1,4 +1,6 @@
-# Wetgap -- make targets.
+# ==============================================================================
+# Makefile -- Wetgap make targets
+# ==============================================================================
 #   make demo                      start-up and calibration at typical: VREF, READY time, code, PNG
 #   make test                      what CI runs: every signoff configuration, own checks, pending list
 #   make sim BENCH=tc CORNER=tt    one bench at one corner (signoff sim)

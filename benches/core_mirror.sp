@@ -1,4 +1,7 @@
 Wetgap core_mirror -- sub_mirror's MN6/MN5 and MN7/MN5 current ratios at equal drains
+* ==============================================================================
+* core_mirror.sp -- sub_mirror's current ratios alone
+* ==============================================================================
 * sub_mirror alone: MN5 sinks 1.4 uA (the middle of its 1.1-1.65 uA) at W; a bench
 * amplifier (BSG, clipped to 0..VDD) sets the common gate SG so that W sits at DR,
 * and X and Y are held at DR through ammeters, so all three drains are at one

@@ -1,4 +1,7 @@
 Wetgap core_npn -- Delta-VBE of npn_array's Q1 against Q2 at the core's current
+* ==============================================================================
+* core_npn.sp -- npn_array's delta-VBE alone
+* ==============================================================================
 * npn_array alone: Q1 (K1 = 36 units at X) and Q2 (8*K1 units at YB) each fed 0.175 uA
 * from VDD, the core's current a side. dvbe = V(X) - V(YB) is V_T*ln(8) for ideal
 * units (53.8 mV at 27 C); dvbe27_mv scales it to 27 C by absolute temperature, so

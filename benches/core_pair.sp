@@ -1,4 +1,7 @@
 Wetgap core_pair -- op1_pair's input offset at 0.5 uA a side
+* ==============================================================================
+* core_pair.sp -- op1_pair's input offset alone
+* ==============================================================================
 * op1_pair alone: a 1 uA tail from VDD into S; both drains held at vdd/4 (the diode
 * loads' level, 0.3 V at 1.2 V) through ammeters VDA, VDB; GB at vdd/5 (a tap's
 * level) and GA = GB + VOFF. VOFF is swept over +-20 mV and the offset is where the

@@ -39,8 +39,8 @@ XR2wm WT   WT1  VSS rppd w=1.5u l=392.4u
 XR2wb WT1  VSS  VSS rppd w=1.5u l=1038.6u
 
 * ---- output ----
-* RF: VREF = 600 mV after calibration
-XRF   VREF VSS  VSS rppd w=1.5u l=1339u
+* RF: the calibrated VREF of ss_cold and ff_hot centred on 600 mV (tran bench)
+XRF   VREF VSS  VSS rppd w=1.5u l=1333u
 
 * ---- subtraction mirrors ----
 XSM   W    X    Y    SG   VSS sub_mirror

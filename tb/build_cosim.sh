@@ -1,4 +1,7 @@
 #!/usr/bin/env bash
+# ==============================================================================
+# build_cosim.sh -- SAR logic compiled for ngspice d_cosim
+# ==============================================================================
 # Compile the SAR sequencer and its d_cosim wrapper for ngspice (ivlng) into
 # build/cosim/wetgap_ctrl.vvp. Optional count overrides from the environment:
 # N_SETTLE, N_RST, N_BIT, N_RESETTLE (clk cycles).

@@ -1,4 +1,7 @@
 Study: VREF of one mismatch sample, device groups switched by mm_ok
+* ==============================================================================
+* mm.sp -- VREF of one sample, one mismatch group
+* ==============================================================================
 * On the copies of ip/ in build/study/mm_cur (mm_groups.sh): the DC trim search
 * (benches/calib.ctl); benches/post.sh mm gives vref (calibrated) and vref_uncal
 * (code 32).

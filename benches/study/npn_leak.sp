@@ -1,4 +1,7 @@
 Study: collector-substrate leakage of one npn13G2 unit at 125 C
+* ==============================================================================
+* npn_leak.sp -- npn13G2 collector-substrate leakage at 125 C
+* ==============================================================================
 * One unit with C = B = E held at 0.33 V (X at 125 C) and its substrate at 0 V:
 * the current into the substrate terminal is what each balance unit, and each
 * Q2 unit, leaks from its node (design review DR2). Printed in pA per unit.

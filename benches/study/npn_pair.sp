@@ -1,4 +1,7 @@
 Study: sigma(dVBE) of one npn13G2 unit pair at the core's current density
+* ==============================================================================
+* npn_pair.sp -- sigma of one npn13G2 pair's delta-VBE
+* ==============================================================================
 * Two separate npn13G2 units (Nx = 1, selft = 0), each diode-connected and fed
 * 4.5 nA: the current per unit of Q1 and Q2 at tt, 27 C (I_Q = 8*V_T*ln8/R1 / 8
 * = 0.16 uA over K1 = 36 units). Run with fixed-seed mismatch samples; the

@@ -12,11 +12,12 @@ bad() { echo "FAIL  $1${2:+ -- $2}"; fail=$((fail+1)); }
 mkdir -p build/tests
 PYTHON_EXE=${PYTHON_EXE:-/opt/eda/bin/python3}
 
-# ---- drawn blocks: signoff/core.toml reads build/layout/*.gds ----
-if make layout PYTHON_EXE="$PYTHON_EXE" > build/tests/layout.log 2>&1; then
-  ok "make layout"
+# ---- drawn blocks: the configurations read build/layout/*.gds and npn_array's
+# extraction with selft=0 (make extract) ----
+if make extract PYTHON_EXE="$PYTHON_EXE" > build/tests/layout.log 2>&1; then
+  ok "make layout, make extract"
 else
-  tail -n 20 build/tests/layout.log; bad "make layout" "see build/tests/layout.log"
+  tail -n 20 build/tests/layout.log; bad "make layout, make extract" "see build/tests/layout.log"
 fi
 
 # ---- sign-off: every configuration in signoff/ ----

@@ -38,13 +38,17 @@ XMPT  S    PB   VDD VDD sg13_lv_pmos w=3u l=2u
 * floor from PG (W/L 1/8 of the core's PMOS, about 0.3 uA): op1 keeps its authority
 * while SG is low at start-up
 XMPF  S    PG   VDD VDD sg13_lv_pmos w=8u l=32u
-* VCN: a unit of MNOC's shape on a unit of MNO's, both at MNO's unit current (a
-* PG copy, 1/8 of the core's PMOS): NO and NC then sit at the V_GS of the loads
-* (0.23-0.34 V over corners). A single long diode left them at 0.08 V at ss_cold,
-* where PG is only 0.44 V, and MNO went into triode.
+* VCN: a unit of MNOC's shape on RV, fed by a PG copy (0.62-0.65 uA over corners).
+* MNOC's units run near that unit's density, so NO and NC sit near I*RV, read 0.25 /
+* 0.27 / 0.28 V at ff_hot / tt / ss_cold: V_DS,sat of MNO (0.19 V hot) plus 60 mV,
+* and 0.15 V for MNOC under O2 = PG = 0.44 V at ss_cold. NO must not rise in the
+* cold, where the V_DS,sat of MNO falls and PG is lowest; a diode of MNO's shape in
+* place of RV rose 0.13 V from ff_hot to ss_cold, left MNOC 0.04 V of V_DS at
+* ss_cold and cost op1 25 dB of loop gain there.
 XMPVC VCN  PG   VDD VDD sg13_lv_pmos w=8u l=32u
 XMNV1 VCN  VCN  NV  VSS sg13_lv_nmos w=1.25u l=1u
-XMNV2 NV   NV   VSS VSS sg13_lv_nmos w=2u l=10u
+* 375 kohm at 260 ohm/sq
+XRV   NV   VSS  VSS rppd w=0.5u l=720u
 * VCP: a local reference (three 0.15u/50u in series, gate at VDD, 20-80 nA) into
 * a narrow, long PMOS diode in strong inversion: VDD - 0.6..0.75 V, which leaves
 * MPD and MPO 0.2-0.35 V of V_SD (a 1u/20u diode sat at VDD - 0.48 and put MPO

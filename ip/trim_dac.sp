@@ -33,11 +33,15 @@ X2 VDD PBT U trim_u16
 
 * ---- one bit's steering switches ----
 .subckt trim_sw VDD VSS U DA DB T
-* NMOS switches: on at V_GS >= 0.6 V, off with their gate at VSS
+* NMOS switches: on at V_GS >= 0.6 V, off with their gate at VSS. Minimum size: an
+* on switch has its gate at VDD over DA or DB, and its gate current (0.66 nA at
+* ff_hot for 0.5u/0.5u) rises with VDD; the code puts five on switches on DA and one
+* on DB, and at 0.5u/0.5u they moved DA - DB 1.8 mV per volt of supply at ff_hot,
+* 1.2 mV/V at op1's input (PSRR 30 dB). At 0.3u/0.13u the gate area is a sixth.
 XMI1 TB T VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XMI2 TB T VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XMB U T DB VSS sg13_lv_nmos w=0.5u l=0.5u
-XMA U TB DA VSS sg13_lv_nmos w=0.5u l=0.5u
+XMB U T DB VSS sg13_lv_nmos w=0.3u l=0.13u
+XMA U TB DA VSS sg13_lv_nmos w=0.3u l=0.13u
 .ends trim_sw
 
 .subckt trim_dac VDD VSS PG DA DB T5 T4 T3 T2 T1 T0

@@ -14,11 +14,24 @@
 * and temperature. A tail from PG ran the load at twice that density at ff_hot (DD
 * 40 mV over SG, a 3.5 mV offset). A floor from PG (about a twentieth) keeps op2
 * alive while SG is low.
-XMNT1 PBT  OUT VSS VSS sg13_lv_nmos w=3u l=100u
-XMNT2 PBT  OUT VSS VSS sg13_lv_nmos w=3u l=100u
-XMPB  PBT  PBT VDD VDD sg13_lv_pmos w=2u l=4u
-XMPTA SA   PBT VDD VDD sg13_lv_pmos w=2u l=4u m=2
-XMPTB SB   PBT VDD VDD sg13_lv_pmos w=2u l=4u m=2
+* The tail must not follow VDD: a change of tail current moves DD against OUT, which
+* the core holds at SG, and the pair (near triode at ff_hot) turns that into an
+* output current. With MNT's drain on PBT, which follows VDD, and 4u-long sources,
+* op2 put out 7.8 nA per volt of supply at ff_hot, 0.6 mV/V at its input. MNTC
+* cascodes MNT; MPB and MPTA/B are wide for V_SD at ss_cold (0.21 V there) and
+* 8u long for their output resistance.
+XMNT1 NT   OUT VSS VSS sg13_lv_nmos w=3u l=100u
+XMNT2 NT   OUT VSS VSS sg13_lv_nmos w=3u l=100u
+XMNTC PBT  VCB NT  VSS sg13_lv_nmos w=3u l=10u m=2
+XMPB  PBT  PBT VDD VDD sg13_lv_pmos w=12u l=8u
+XMPTA SA   PBT VDD VDD sg13_lv_pmos w=12u l=8u m=2
+XMPTB SB   PBT VDD VDD sg13_lv_pmos w=12u l=8u m=2
+* VCB: a PG copy (about 0.63 uA) into a unit of MNTC's shape on a narrow diode (V_GS
+* 0.33-0.44 V, ff_hot to ss_cold), so NT sits 0.1 V over MNT's V_DS,sat at ff_hot and
+* PBT keeps MNTC 0.15 V of V_DS at ss_cold
+XMPCB VCB  PG  VDD VDD sg13_lv_pmos w=8u l=32u
+XMNB1 VCB  VCB NB2 VSS sg13_lv_nmos w=3u l=10u m=2
+XMNB2 NB2  NB2 VSS VSS sg13_lv_nmos w=1.5u l=10u
 XMPFA SA   PG  VDD VDD sg13_lv_pmos w=0.5u l=16u
 XMPFB SB   PG  VDD VDD sg13_lv_pmos w=0.5u l=16u
 

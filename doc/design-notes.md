@@ -231,3 +231,57 @@ once the benches were rebuilt, `signoff sim signoff/wetgap.toml BENCH --corner C
     is now forced behind the switches, in series with the pair's gate, in a copy of
     op1 that the bench writes (benches/tran.sh); at +4 sigma the SAR finds code 5 and
     VREF ends 1.3 mV from 600 mV (tran_offset at tt).
+36. **Self-heating back on in the extraction.** Once the benches simulated the drawn
+    npn_array, 5 of 10 mismatch samples of the tran bench stopped their DC search
+    on 'timestep too small' at an npn13G2 of the array, each 50 ns after a trial's
+    comparator reset fell (tran bench, 10 samples at tt). Magic's netlist gives
+    every unit the kit's default selft=1, where the schematic has selft=0 (DR10). A
+    copy of one failing deck with selft=0 added ran through. Fix: ``make extract``
+    adds selft=0 to each npn13G2 of Magic's netlist and the whole-circuit benches
+    take that netlist (``extracted`` in ``signoff/wetgap.toml``); signoff still
+    checks it against the schematic and Magic's capacitance.
+37. **op1's output cascode in triode at ss_cold (R3-4).** PSRR was 27.2 dB and op1's
+    loop gain 38.9 dB at ss_cold. At 1.08 V and -40 C op1's output O2 sits at PG,
+    only 0.44 V, and VCN, from two stacked diodes, rose 0.13 V from ff_hot to
+    ss_cold: MNOC had 0.04 V across it. Fix: VCN from a PG copy into one diode on
+    375 kohm of rppd, so NO sits at 0.25 to 0.28 V at every corner. Bench runs: op1's
+    loop gain 63.9 dB and PSRR 57.2 dB at ss_cold; other rows did not move.
+38. **Gate current of the trim switches (R3-4).** PSRR was 29.8 dB at ff_hot. With
+    each block on its own supply in an .ac run, 61 nA/V of op1's output current came
+    from the trim DAC: each on switch (0.5u/0.5u, gate at VDD) drew 0.66 nA of gate
+    current at ff_hot, rising with VDD, and at mid-code five sit on DA and one on DB
+    (1.2 mV/V at op1's input). Fix: switches of 0.3u/0.13u; op1's supply error
+    1.20 to 0.09 mV/V, PSRR 41.9 dB at ff_hot (bench runs).
+39. **op2's tail followed the supply (R3-4).** op2's loop gain was 29 dB at ff_hot and
+    op2 carried the rest of the supply error there. MNT's drain sits on PBT, which
+    tracks VDD, and the 4 um tail sources gave 7.8 nA/V (0.3 nA/V with an ideal tail in
+    a scratch run). Fix: a cascode MNTC on MNT, biased from a PG copy, and 8 um tail
+    sources. Bench runs: op2's loop gain 39.0 dB, PSRR 47.3 dB at ff_hot. The pair
+    is at the edge of triode there (0.16 V across it against 0.17 V), which caps the
+    gain near 39 dB; the pair's bulk at VDD raised it but cost op1 10 to 13 deg of
+    margin through the gate-to-bulk capacitance on the taps (45.9 deg at ss_cold),
+    and was not kept. op1's gain at ff_hot (33.8 dB) is set by the core PMOS's gate
+    leakage on PG (313 nS at ff_hot against op1's 10.4 uS effective Gm).
+
+## 4. Rows still open, with their attempts
+
+**vref_sigma (0.8 % after calibration).** The calibration nulls op1's offset only;
+the rest of the core's mismatch passes to VREF, multiplied seven to eight times in the
+subtraction for the mirrors. Group shares with ideal calibration (op1's mismatch
+off), 10 fixed-seed samples a group at tt (scratch runs of the study deck with the
+kit's ``mm_ok``): all groups 1.23 %, subtraction mirror 0.79 %, PMOS sources 0.52 %,
+npn array 0.52 %, op2 0.42 %, resistors 0.38 %. Attempts:
+
+1. The first release's sizes (MP 2048 um2, mirror units 3u/100u, K1 = 36): 1.05 % on
+   the 47 of 50 samples that ran, at the DC search's code (first release's CI run).
+2. The second release's circuit, with the SAR at each sample: 1.52 % calibrated,
+   3.36 % before calibration, over 10 samples of the tran bench at tt (bench run);
+   the mc row's 50-sample figure is in the README's table.
+3. MP at 8192 um2 and op2's pair four times larger (scratch runs): PG's and the taps'
+   capacitance slowed both loops, READY came at 190 us at tt and several runs had
+   not settled at the end; reverted.
+
+Halving the mirror's share needs four times its area (SG's capacitance, and op2's
+loop, four times slower), and the PMOS sources the same on PG; attempt 3 showed that
+the READY row does not leave that much speed. With an offset trim alone the row
+looks out of reach in this architecture; it stays listed with its figure.

@@ -73,10 +73,19 @@ XMPP2 RS   PP   VDD VDD sg13_lv_pmos w=2u l=1u m=80
 XMPPS R    UP   RS  VDD sg13_lv_pmos w=4u l=0.5u
 XMNR5 RW   R    VSS VSS sg13_lv_nmos w=25u l=10u
 XMNRS R    UB   RW  VSS sg13_lv_nmos w=4u l=0.5u
-* Once UP is high, one unit of the mirror's own shape at I_ref keeps R some 40 mV
-* under SG, so the open switch has its gate 0.3 V under its source. With R left to
-* fall to VSS the switch leaked 20-30 nA from SG at ff_hot, a 4 mV error at W.
-XMPP3 R    PP   VDD VDD sg13_lv_pmos w=2u l=1u
+* Once UP is high, one unit of the mirror's own shape keeps R near SG, so the open
+* switch has its gate some 0.3 V under its source and little V_DS. Its current is a
+* PG copy, I_P/16: PG is regulated, so R does not follow VDD (R 20 mV under SG at
+* ff_hot, 80-90 mV over it at tt and ss_cold; the switch leaks 3.5 pA at ff_hot).
+* Fed from I_ref, which falls with VDD, R sat at 0.08-0.16 V at ff_hot and the
+* switch leaked 5.2 nA from SG at 1.08 V against 0.5 nA at 1.32 V, a 3.5 mV swing
+* of VREF.
+* MPRC: an MP's L at 1/16 of its W, I_P/16. MNRC passes it only while UP is high
+* (PG is pulled low during the start-up, and the copy would lift the preset); an
+* NMOS with UP at VDD on its gate, since R sits near 0.33 V and a PMOS switch with
+* its gate at VSS would have only that much V_SG.
+XMPRC RC   PG   VDD VDD sg13_lv_pmos w=4u l=32u
+XMNRC RC   UP   R   VSS sg13_lv_nmos w=1u l=0.5u
 XMNRU R    R    VSS VSS sg13_lv_nmos w=3u l=100u
 XMNPS SG   UB   R   VSS sg13_lv_nmos w=2u l=0.5u
 
@@ -88,8 +97,11 @@ XMPU  U    PT  VDD VDD sg13_lv_pmos w=1u l=2u m=16
 XMNU  U    NRD VSS VSS sg13_lv_nmos w=1u l=10u m=2
 XMIU1P UBR U   VDD VDD sg13_lv_pmos w=0.3u l=2u
 XMIU1N UBR U   VSS VSS sg13_lv_nmos w=0.3u l=2u
-XMIU2P UPR UBR VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-XMIU2N UPR UBR VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* XMIU2 1u long: UPR needs no speed (UP follows it microseconds later), and the
+* fast edge of 0.13u devices stopped ngspice (timestep too small) in the line
+* bench at ff_hot, 1.14 V, and in the tran bench's DC search at ss_cold
+XMIU2P UPR UBR VDD VDD sg13_lv_pmos w=0.5u l=1u
+XMIU2N UPR UBR VSS VSS sg13_lv_nmos w=0.3u l=1u
 * UP: UPR delayed on its rising edge only. UBD falls at I_ref through a MOS
 * capacitor to VDD, which also holds UBD at VDD while the supply ramps (to VSS, it
 * held UBD low with the pull-up below threshold, and UP rose at 0.5 V). 1 pF (3-15

@@ -14,4 +14,3 @@
 Xw VDD 0 VREF CALN CRN T5N T4N T3N T2N T1N T0N CMP UP wetgap
 .param offset_sigma=0.8m offset_sign=OFFSET_SIGN
 .param vos={offset_sign*4*offset_sigma}
-.options method=gear reltol=1e-4 klu

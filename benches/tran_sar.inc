@@ -27,6 +27,7 @@ Crst  RST_N  0     20f
 * own clock, and the analog settling from the same truncation limits as the DC
 * benches.
 .options xtrtol=7
+.options method=gear reltol=1e-4 klu
 abin  [UP CMP RST_N CLK] [up_d cmp_d rst_n_d clk_d] bridge_in
 .model bridge_in adc_bridge(in_low={vdd/2} in_high={vdd/2})
 actrl [up_d cmp_d rst_n_d clk_d]

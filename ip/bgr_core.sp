@@ -10,13 +10,14 @@
 .subckt bgr_core VDD VSS PG SG X Y W XT YT YT2 WT VREF
 
 * ---- PMOS sources ----
-* 2.65 uA each at V_SG near 0.5-0.65 V (moderate inversion, V_SD,sat 0.15 V); X
-* reaches 0.65 V at ss_cold, so 0.43 V is left. 2048 um2 each: 8192 um2 put 330 pF
-* on PG and left the loops with a slow mode near 80 us.
-XMP0  X    PG   VDD VDD sg13_lv_pmos w=64u l=32u
-XMP1  Y    PG   VDD VDD sg13_lv_pmos w=64u l=32u
-XMP3  W    PG   VDD VDD sg13_lv_pmos w=64u l=32u
-XMP2  VREF PG   VDD VDD sg13_lv_pmos w=64u l=32u
+* 2.65 uA each at V_SG near 0.5-0.65 V (V_SD,sat about 0.15 V); X reaches 0.65 V
+* at ss_cold, so 0.43 V is left. 1024 um2 each: their gate current into PG (40 nA
+* at 2048 um2, ff, 125 C) needs an input offset of op1 that CAL cannot see, and
+* at 8192 um2 the 330 pF on PG left the loops with a slow mode near 80 us
+XMP0  X    PG   VDD VDD sg13_lv_pmos w=64u l=16u
+XMP1  Y    PG   VDD VDD sg13_lv_pmos w=64u l=16u
+XMP3  W    PG   VDD VDD sg13_lv_pmos w=64u l=16u
+XMP2  VREF PG   VDD VDD sg13_lv_pmos w=64u l=16u
 
 * ---- bipolars and PTAT resistor ----
 XQ    X    YB   VSS npn_array

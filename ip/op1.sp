@@ -68,18 +68,20 @@ XMLB DB   DB   VSS VSS sg13_lv_nmos w=2u l=10u m=2
 XT VDD VSS PG DA DB T5 T4 T3 T2 T1 T0 trim_dac
 
 * ---- second stage ----
-* unit NMOS of the loads' shape, so MLA:MNO = MLB:MNC = 2:8 at equal V_DS
-XMNO  NO   DA   VSS VSS sg13_lv_nmos w=2u l=10u m=8
-XMNOC O2   VCN  NO  VSS sg13_lv_nmos w=1.25u l=1u m=8
-XMNC  NC   DB   VSS VSS sg13_lv_nmos w=2u l=10u m=8
-XMNCC PDC  VCN  NC  VSS sg13_lv_nmos w=1.25u l=1u m=8
+* unit NMOS of the loads' shape, so MLA:MNO = MLB:MNC = 2:12 at equal V_DS. The
+* ratio sets the input offset that the core PMOS's gate current on PG needs, which
+* CAL does not see (O2 is off PG there)
+XMNO  NO   DA   VSS VSS sg13_lv_nmos w=2u l=10u m=12
+XMNOC O2   VCN  NO  VSS sg13_lv_nmos w=1.25u l=1u m=12
+XMNC  NC   DB   VSS VSS sg13_lv_nmos w=2u l=10u m=12
+XMNCC PDC  VCN  NC  VSS sg13_lv_nmos w=1.25u l=1u m=12
 * PMOS mirror 1:1 with low-voltage cascodes (MPD's gate at its cascode's drain):
 * O2 sees cascoded devices on both sides, for the DC gain that line regulation
 * and PSRR need
-XMPD  PD   PDC  VDD VDD sg13_lv_pmos w=24u l=16u
-XMPDC PDC  VCP  PD  VDD sg13_lv_pmos w=12u l=1u
-XMPO  PO   PDC  VDD VDD sg13_lv_pmos w=24u l=16u
-XMPOC O2   VCP  PO  VDD sg13_lv_pmos w=12u l=1u
+XMPD  PD   PDC  VDD VDD sg13_lv_pmos w=36u l=16u
+XMPDC PDC  VCP  PD  VDD sg13_lv_pmos w=18u l=1u
+XMPO  PO   PDC  VDD VDD sg13_lv_pmos w=36u l=16u
+XMPOC O2   VCP  PO  VDD sg13_lv_pmos w=18u l=1u
 * replica of the start-up's PG pull-down, always off: its leakage at 125 C on PDC
 * makes MPO source what the real one draws from PG
 XMRL1 PDC  VSS  NRL1 VSS sg13_lv_nmos w=2u l=1u
@@ -90,6 +92,11 @@ XMRL3 NRL2 VSS  VSS  VSS sg13_lv_nmos w=1u l=4u
 * Rc-Cc lag network from PG to VDD, zero near the Q2 array's pole
 XRc PG   NCC  VSS rppd w=1.5u l=115u
 XCc NCC  VDD  cap_cmim w=115u l=115u
+* 60 pF on PG, for the core PMOS's gate capacitance that 1024 um2 devices no
+* longer give: op1 crosses over near 175 kHz at tt (loop bench)
+XCp1 PG   VDD  cap_cmim w=115u l=115u
+XCp2 PG   VDD  cap_cmim w=115u l=115u
+XCp3 PG   VDD  cap_cmim w=115u l=115u
 
 * ---- output switch ----
 XMTN O2   EN   PG  VSS sg13_lv_nmos w=1u l=0.13u

@@ -285,3 +285,37 @@ Halving the mirror's share needs four times its area (SG's capacitance, and op2'
 loop, four times slower), and the PMOS sources the same on PG; attempt 3 showed that
 the READY row does not leave that much speed. With an offset trim alone the row
 looks out of reach in this architecture; it stays listed with its figure.
+
+## 5. Later failures of the second release
+
+40. **Line regulation at ff_hot, 0.59 %.** Once UP is high the SG preset switch is
+    off, and its source R was held under SG by a replica fed from I_ref, which comes
+    from a stack with its gate at VDD and falls with the supply. At ff_hot R fell
+    from 0.16 to 0.08 V between 1.32 and 1.08 V, and the open switch leaked 5.2 nA
+    from SG at 1.08 V against 0.5 nA at 1.32 V (op2's input moved 0.45 mV, VREF
+    3.5 mV; scratch run of the line bench's circuit at code 31). Fix: R fed from a
+    PG copy (I_P/16), switched in by UP; its leakage is 3.5 pA. Bench runs: line
+    0.120 % at ff_hot (0.091 % tt, 0.044 % ss_cold), PSRR 61.6 dB at ff_hot.
+41. **'timestep too small' on a fast start-up edge.** With note 40's change the
+    tran bench's DC search at ss_cold stopped at 19.5 us, where UPR switches, and
+    the line bench at ff_hot had stopped in its 1.14 V run at 15.4 us. Cause: the
+    edge of the 0.13u inverter after UPR. Fix: that inverter 1u long (UP follows UPR
+    microseconds later, so nothing needs its speed); a 5 fF capacitor on UPR also
+    let the search through in a scratch run.
+42. **tc at ff_hot, 108 ppm/C.** VREF fell about 60 uV/C at ff_hot. With ideal
+    amplifiers (integrating sources holding YT = XT and WT = YT2, scratch runs on the
+    extracted cells at 1.2 V) the ff core moved 1.1 mV over -40 to 125 C (11 ppm/C),
+    so the corner's own HBT, resistor and MOS parameters were not the cause. With
+    the whole circuit at code 31, op1's input error went from -0.23 mV at -40 C to
+    -0.69 mV at 125 C, and VREF moves 21 mV per mV of it. The core PMOS's gate
+    current into PG (23 nA at -40 C, 40 nA at 125 C at ff; 4 nA at tt) must be sunk
+    by op1's output stage, which needs an input offset of I_L/(4 gm1); CAL cannot
+    see it, because O2 is off PG there. Attempts: an NMOS gate on PG drawing a like
+    current (tc 28.7 ppm/C at ff_hot, but its current follows PG from VSS, not
+    VDD - PG: VREF rose 14 mV from 1.2 to 1.32 V at ff_hot, vref_error 14.9 mV);
+    a PMOS gate replica on op1's mirror node PDC (tc 51.7 ppm/C, but it sits ahead
+    of the CAL switch, so the SAR trimmed it out, and its 65 pF slowed the mirror:
+    code_err 3, t_ready 136.5 us); op1's second-stage ratio doubled (tc 46.0 ppm/C
+    at ff_hot, but op1's margin fell to 30 deg at tt; with 120 pF more on PG it came
+    back to 60 deg at ss_cold, while t_ready rose to 148.5 us at ss_cold and idd to
+    24.7 uA at tt, too close to their limits). Bench runs, 2026-12-25.

@@ -640,11 +640,14 @@ def kind_search(arguments, report):
     files, options = parse_options(arguments, {
         "time": (1, "time"), "cal": (1, "v(cal)"), "reset": (1, "v(cmprst)"),
         "cmp": (1, "v(cmp)"), "vdd": (1, "v(vdd)"), "bits": (1, SEARCH_BITS),
-        "window": (1, "2e-6"), "sar": (1, None)}, 1)
+        "window": (1, "2e-6"), "edge": (1, "0.1e-6"), "sar": (1, None)}, 1)
     span    = option_number(options, "window")
+    guard   = option_number(options, "edge")
     columns = options["bits"].split(",")
     if span <= 0:
         raise Failure("--window must be positive")
+    if guard < 0:
+        raise Failure("--edge must not be negative")
     sar = None
     if options["sar"] is not None:
         sar = option_number(options, "sar")
@@ -707,7 +710,9 @@ def kind_search(arguments, report):
         if close - release <= span:
             raise Failure("trial %d lasts %s us, not longer than the %s us window"
                           % (index + 1, fmt((close - release) * 1e6), fmt(span * 1e6)))
-        trial = code_over(release, close, "in trial %d" % (index + 1))
+        # the bits of the next trial start to move with the reset that closes
+        # this one: they are judged up to an edge's length before it
+        trial = code_over(release, close - guard, "in trial %d" % (index + 1))
         if trial != code + weight:
             raise Failure("trial %d ran code %d, the search's rule gives %d"
                           % (index + 1, trial, code + weight))

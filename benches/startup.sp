@@ -18,7 +18,7 @@ Wetgap startup -- start-up from the core's zero states with op1's offset forced
 .include benches/ctl.inc
 .include benches/loads.inc
 Xw VDD 0 VREF CAL CMPRST T5 T4 T3 T2 T1 T0 CMP UP wetgap_open
-.options method=trap reltol=1e-5 klu
+.options method=gear reltol=1e-5 klu
 
 * ---- op1's offset: offset_sign * 4 sigma at its input
 * offset_sigma: op1's input-referred sigma; vos replaces top_open.inc's zero
@@ -35,7 +35,7 @@ Xw VDD 0 VREF CAL CMPRST T5 T4 T3 T2 T1 T0 CMP UP wetgap_open
 * on a full supply; an integrator sets its gate so that its drain sits at half
 * of X. Both are read at the end of the normal start.
 Vrep  VREP 0    {vdd}
-XMrep DR   PGR  VREP VREP sg13_lv_pmos w=64u l=16u
+XMrep DR   PGR  VREP VREP sg13_lv_pmos w=45u l=22.5u
 XRrep DR   0    0    rppd w=1.5u l=2308u
 Erep  VD   0    xw.x 0    0.5
 Grep  0    PGR  DR   VD   1u

@@ -11,13 +11,14 @@
 
 * ---- PMOS sources ----
 * 2.65 uA each at V_SG near 0.5-0.65 V (V_SD,sat about 0.15 V); X reaches 0.65 V
-* at ss_cold, so 0.43 V is left. 1024 um2 each: their gate current into PG (40 nA
-* at 2048 um2, ff, 125 C) needs an input offset of op1 that CAL cannot see, and
-* at 8192 um2 the 330 pF on PG left the loops with a slow mode near 80 us
-XMP0  X    PG   VDD VDD sg13_lv_pmos w=64u l=16u
-XMP1  Y    PG   VDD VDD sg13_lv_pmos w=64u l=16u
-XMP3  W    PG   VDD VDD sg13_lv_pmos w=64u l=16u
-XMP2  VREF PG   VDD VDD sg13_lv_pmos w=64u l=16u
+* at ss_cold, so 0.43 V is left. W/L 2, which the PG copies in op1, op2, the trim
+* DAC and the start-up are scaled to. 1013 um2 each: their gate current into PG
+* (40 nA at 2048 um2, ff, 125 C) needs an input offset of op1 that CAL cannot see,
+* and at 8192 um2 the 330 pF on PG left the loops with a slow mode near 80 us
+XMP0  X    PG   VDD VDD sg13_lv_pmos w=45u l=22.5u
+XMP1  Y    PG   VDD VDD sg13_lv_pmos w=45u l=22.5u
+XMP3  W    PG   VDD VDD sg13_lv_pmos w=45u l=22.5u
+XMP2  VREF PG   VDD VDD sg13_lv_pmos w=45u l=22.5u
 
 * ---- bipolars and PTAT resistor ----
 XQ    X    YB   VSS npn_array

@@ -92,8 +92,8 @@ XMRL3 NRL2 VSS  VSS  VSS sg13_lv_nmos w=1u l=4u
 * Rc-Cc lag network from PG to VDD, zero near the Q2 array's pole
 XRc PG   NCC  VSS rppd w=1.5u l=115u
 XCc NCC  VDD  cap_cmim w=115u l=115u
-* 60 pF on PG, for the core PMOS's gate capacitance that 1024 um2 devices no
-* longer give: op1 crosses over near 175 kHz at tt (loop bench)
+* 60 pF on PG, for the core PMOS's gate capacitance that their halved area no
+* longer gives
 XCp1 PG   VDD  cap_cmim w=115u l=115u
 XCp2 PG   VDD  cap_cmim w=115u l=115u
 XCp3 PG   VDD  cap_cmim w=115u l=115u

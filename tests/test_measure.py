@@ -757,14 +757,15 @@ SEARCH_NAMES = ["time", "v(vref)", "v(cmp)", "v(vdd)", "v(cal)", "v(cmprst)",
 
 
 def search_table(name, target, wrong_trial=None, undecided=None, final=None,
-                 trials=6, mid_bit=None, cal=True):
+                 trials=6, mid_bit=None, cal=True, edges=False):
     """The DC search's run: code 32 to 400 us, six 20 us trials in CAL (CMPRST
     high for the first 2 us of each), then the code found to 920 us. The
     stand-in comparator is high while the trial code is below target + 0.5 and
     takes 5 us to swing after its release. wrong_trial: a trial that runs the
     next-lower bit instead; undecided: a trial whose CMP ends at half the supply;
     final: the code applied after CAL; mid_bit: a trial whose T3 sits at half
-    the supply."""
+    the supply; edges: a row 3.5 ns after each trial's start where CMPRST has
+    crossed half the supply and the changing bits are half-way (5 ns edges)."""
     rows, code, found = [], 0, []
     plan = []
     for index in range(trials):
@@ -794,6 +795,20 @@ def search_table(name, target, wrong_trial=None, undecided=None, final=None,
             bit_levels[2] = 0.5 * supply
         rows.append([t, 0.6, supply * level, supply, supply * in_cal,
                      0.0 if released else supply] + bit_levels)
+    if edges:
+        # the grid's row at each trial's start still holds the old trial; two rows
+        # 3 and 4 ns later straddle CMPRST's crossing, bits moving with it
+        for index in range(1, trials):
+            start = 400e-6 + 20e-6 * index
+            old = [1.2 * ((plan[index - 1] >> (5 - b)) & 1) for b in range(6)]
+            new = [1.2 * ((plan[index] >> (5 - b)) & 1) for b in range(6)]
+            k   = next(k for k, row in enumerate(rows) if abs(row[0] - start) < 1e-12)
+            held = rows[k - 1]
+            rows[k] = [start] + held[1:5] + [0.0] + old
+            for delay, share in ((3e-9, 0.45), (4e-9, 0.55)):
+                rows.append([start + delay] + held[1:5] + [share * 1.2]
+                            + [a + share * (b - a) for a, b in zip(old, new)])
+        rows.sort(key=lambda row: row[0])
     return write_table(name, SEARCH_NAMES, rows)
 
 
@@ -848,6 +863,15 @@ def search_five_trials_fails():
 def search_cal_never_rises_fails():
     path = search_table("search_nocal.txt", 41, cal=False)
     measure_run("search", path).fails("CAL must rise once")
+
+
+@case
+def search_bits_moving_with_the_closing_reset():
+    # the next trial's bits half-way 3.5 ns after the reset closes a trial: passes
+    # with the 0.1 us guard, and fails with none
+    path = search_table("search_edges.txt", 41, edges=True)
+    measure_run("search", path).passes().near("dc_code", 41, 0)
+    measure_run("search", path, "--edge", 0).fails("is not a steady logic level in trial 1")
 
 
 @case

@@ -210,11 +210,16 @@ once the benches were rebuilt, `signoff sim signoff/wetgap.toml BENCH --corner C
     Q1, or on node UP, at 0.8 to 16 us and in the search's trials. Gear integration
     with KLU removed most; at ss_cold the startup, tc and noise benches still stopped
     (bench runs). An rshunt of 1 Tohm on every node (1 pA/V, far under the nA
-    currents of the core) let all three run; in a copy of the startup deck's failing
-    case, a maximum step of 0.1 us or trapezoidal integration also ran. The search's
-    control levels now reach the circuit through 1 kohm and 20 fF, as the logic's do.
-    Every bench stops with an error when its transient ends early, and signoff then
-    takes no figure.
+    currents of the core) let all three run. Later failures came at two places:
+    50 ns after a trial's comparator reset fell, where the search's altered level
+    reached the circuit through 1 kohm and 20 fF as a 20 ps step, and 5.2 us into
+    the ramp of the tc bench's 100 C run (see also notes 36 and 41). Copies of the
+    failing decks ran through with 5 pF on the control inputs (5 ns edges, as the
+    logic's), and with trapezoidal integration in place of Gear; a maximum step of
+    0.1 us and reltol 1e-4 did not help. The DC benches and the tran bench's search
+    now integrate trapezoidally with 5 ns control edges; the SAR's transient keeps
+    Gear, which has not stopped there. Every bench stops with an error when its
+    transient ends early, and signoff then takes no figure.
 34. **Non-quasi-static MOS (second review, case 3).** The loop and tran benches were
     run at tt on a copy with the kit's ``rfmode=1`` (NQS PSP) on the core's PMOS
     sources and the subtraction mirror's units, against the same benches on the
@@ -319,3 +324,11 @@ looks out of reach in this architecture; it stays listed with its figure.
     at ff_hot, but op1's margin fell to 30 deg at tt; with 120 pF more on PG it came
     back to 60 deg at ss_cold, while t_ready rose to 148.5 us at ss_cold and idd to
     24.7 uA at tt, too close to their limits). Bench runs, 2026-12-25.
+    Fix (fourth attempt): the core PMOS at 64u/16u (1024 um2, half the gate current
+    and half the gate capacitance), op1's second stage at 1:6 (copies of 12 units)
+    and 60 pF of MIM from PG to VDD for the capacitance given up. Bench runs: tc
+    45.3 ppm/C at ff_hot; op1's margin 68.3 / 61.6 / 75.4 deg and op2's 51.8 / 55.9 /
+    56.6 deg at tt / ss_cold / ff_hot; op1's loop gain 54.5 / 76.4 / 40.9 dB; t_ready
+    128.5 us at ss_cold. The costs: the PMOS sources' share of vref_sigma rises by
+    about the square root of two (halved area), and op2's loop gain at ff_hot fell
+    from 39.0 to 33.1 dB (the shorter PMOS's lower output resistance at W).

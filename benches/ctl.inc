@@ -14,9 +14,8 @@
 Vdd   VDD    0    pwl(0 {supply_start*vdd} 10u {vdd}) dc {vdd}
 
 * ---- control inputs, static levels
-* 1 kohm and 5 pF: a level that the search alters between two steps reaches the
-* circuit as a 5 ns edge, as the logic's outputs do in the tran bench (20 ps
-* edges stopped the search on 'timestep too small' at a comparator reset)
+* 1 kohm and 20 fF, as the logic's outputs see in the tran bench (5 pF, a 5 ns
+* edge, rang under trapezoidal integration and stopped the benches)
 Vcal  CALS   0    {cal*vdd}
 Vcr   CRS    0    {(1-cal)*vdd}
 Vt5   T5S    0    {b5*vdd}
@@ -33,14 +32,14 @@ Rt3   T3S    T3     1k
 Rt2   T2S    T2     1k
 Rt1   T1S    T1     1k
 Rt0   T0S    T0     1k
-Ccal  CAL    0    5p
-Ccr   CMPRST 0    5p
-Ct5   T5     0    5p
-Ct4   T4     0    5p
-Ct3   T3     0    5p
-Ct2   T2     0    5p
-Ct1   T1     0    5p
-Ct0   T0     0    5p
+Ccal  CAL    0    20f
+Ccr   CMPRST 0    20f
+Ct5   T5     0    20f
+Ct4   T4     0    20f
+Ct3   T3     0    20f
+Ct2   T2     0    20f
+Ct1   T1     0    20f
+Ct0   T0     0    20f
 
 * ---- PG hold of the search's trials
 Vpgh  PGH    0    {pgh}

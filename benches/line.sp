@@ -8,7 +8,7 @@ Wetgap line -- VREF from 1.08 to 1.32 V after the DC trim search
 * VREF); benches/post.sh gives line_pct and vref_dev_mv.
 
 .include benches/dut.inc
-.options method=gear maxord=1 reltol=1e-5 klu
+.options method=trap reltol=1e-5 klu
 
 .include benches/calib.ctl
 

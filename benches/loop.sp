@@ -18,7 +18,7 @@ Wetgap loop -- op1 and op2 loop gains by double injection
 .include benches/loads.inc
 .include benches/hold.inc
 Xw VDD 0 VREF CAL CMPRST T5 T4 T3 T2 T1 T0 CMP UP wetgap_open
-.options method=gear maxord=1 reltol=1e-5 klu
+.options method=trap reltol=1e-5 klu
 
 .include benches/calib.ctl
 

@@ -9,7 +9,7 @@ Wetgap noise -- output noise, 0.1 Hz to 100 kHz, from .noise
 
 .include benches/dut.inc
 .include benches/hold.inc
-.options method=gear maxord=1 reltol=1e-5
+.options method=trap reltol=1e-5
 
 .include benches/calib.ctl
 

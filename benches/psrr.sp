@@ -8,7 +8,7 @@ Wetgap psrr -- DC supply rejection after the DC trim search
 
 .include benches/dut.inc
 .include benches/hold.inc
-.options method=gear maxord=1 reltol=1e-5 klu
+.options method=trap reltol=1e-5 klu
 
 .include benches/calib.ctl
 

@@ -9,7 +9,7 @@ Wetgap tc -- VREF over -40 to 125 C after the DC trim search
 * VREF); benches/post.sh gives tc_ppm and vref_dev_mv.
 
 .include benches/dut.inc
-.options method=gear maxord=1 reltol=1e-5 klu
+.options method=trap reltol=1e-5 klu
 
 .include benches/calib.ctl
 

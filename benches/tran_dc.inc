@@ -14,5 +14,5 @@ Rt2n  T2     T2N  1
 Rt1n  T1     T1N  1
 Rt0n  T0     T0N  1
 
-* backward Euler, as in the DC benches (design notes)
-.options method=gear maxord=1 reltol=1e-4 klu
+* trapezoidal, as in the DC benches (design notes)
+.options method=trap reltol=1e-4 klu

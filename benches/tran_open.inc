@@ -12,5 +12,5 @@
 .include ip/wetgap.sp
 .include benches/loads.inc
 Xw VDD 0 VREF CALN CRN T5N T4N T3N T2N T1N T0N CMP UP wetgap
-.param offset_sigma=0.8m offset_sign=OFFSET_SIGN
+.param offset_sigma=0.7m offset_sign=OFFSET_SIGN
 .param vos={offset_sign*4*offset_sigma}

@@ -11,6 +11,6 @@ Study: VREF of one mismatch sample, device groups switched by mm_ok
 .include benches/ctl.inc
 .include benches/loads.inc
 Xw VDD 0 VREF CAL CMPRST T5 T4 T3 T2 T1 T0 CMP UP wetgap
-.options method=gear maxord=1 reltol=1e-5 klu
+.options method=trap reltol=1e-5 klu
 .include benches/calib.ctl
 .end

@@ -7,8 +7,9 @@
 * SAR logic would step, but with every step long enough to settle:
 *   0 to 400 us      CAL low, code 32, PG free: the pre-CAL working point
 *   400 to 520 us    CAL high, PG held at its pre-CAL value through Rpg; six
-*                    trials of 20 us, MSB first: CMPRST high for 2 us, then low;
-*                    the trial bit stays where CMP ends high, as in the logic
+*                    trials of 20 us, MSB first: CMPRST high for 2 us, then low
+*                    (Vcrp in benches/ctl.inc); the trial bit stays where CMP
+*                    ends high, as in the logic
 *   520 to 920 us    CAL low, PG free, the code found
 * Newton, gmin and source stepping do not find this circuit's operating point,
 * and ngspice's transient operating point stops on 'timestep too small', so
@@ -26,6 +27,7 @@ save v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
 alterparam code = 32
 alterparam cal = 0
 alterparam rpg = 1e12
+alterparam search = 1
 reset
 
 * ---- pre-CAL working point
@@ -65,12 +67,6 @@ foreach bit_weight 32 16 8 4 2 1
       alter vt{$bit_index} dc = 0
     end
   end
-  alter vcr dc = $vdd_level
-  let release_time = ($trial_start + 2)*1e-6
-  stop when time > $&release_time
-  resume
-  delete all
-  alter vcr dc = 0
   let decide_time = ($trial_start + 20)*1e-6
   stop when time > $&decide_time
   resume
@@ -117,6 +113,7 @@ let sg_end = v(xw.sg)[last]
 set pg_final = "$&pg_end"
 set sg_final = "$&sg_end"
 alterparam code = $dc_code
+alterparam search = 0
 alterparam pgx = $pg_final
 alterparam sgx = $sg_final
 .endc

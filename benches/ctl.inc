@@ -5,7 +5,7 @@
 * .param code; PG is held through Rpg only while rpg is small (the search's
 * trials). supply_start = 1 puts the supply at vdd from t = 0.
 
-.param code=32 cal=0 rpg=1e12 pgh=0.7 pgx=0.6 sgx=0.34 supply_start=0
+.param code=32 cal=0 rpg=1e12 pgh=0.7 pgx=0.6 sgx=0.34 supply_start=0 search=0
 .param b5='floor(code/32)-2*floor(code/64)' b4='floor(code/16)-2*floor(code/32)'
 .param b3='floor(code/8)-2*floor(code/16)'  b2='floor(code/4)-2*floor(code/8)'
 .param b1='floor(code/2)-2*floor(code/4)'   b0='code-2*floor(code/2)'
@@ -17,7 +17,7 @@ Vdd   VDD    0    pwl(0 {supply_start*vdd} 10u {vdd}) dc {vdd}
 * 1 kohm and 20 fF, as the logic's outputs see in the tran bench (5 pF, a 5 ns
 * edge, rang under trapezoidal integration and stopped the benches)
 Vcal  CALS   0    {cal*vdd}
-Vcr   CRS    0    {(1-cal)*vdd}
+Vcr   CRS    CRP  {(1-cal)*vdd}
 Vt5   T5S    0    {b5*vdd}
 Vt4   T4S    0    {b4*vdd}
 Vt3   T3S    0    {b3*vdd}
@@ -40,6 +40,17 @@ Ct3   T3     0    20f
 Ct2   T2     0    20f
 Ct1   T1     0    20f
 Ct0   T0     0    20f
+
+* ---- comparator resets of the search's six trials (benches/calib.ctl)
+* With search = 1, CMPRST falls 2 us into each 20 us trial from 400 us and rises
+* 10 ns after the trial's end, with 5 ns edges: breakpoints of the solver, where
+* an altered level was a jump that stopped it on 'timestep too small'
+Vcrp  CRP    0    pwl(0 0 402u 0 402.005u {-search*vdd} 420.01u {-search*vdd}
++     420.015u 0 422u 0 422.005u {-search*vdd} 440.01u {-search*vdd} 440.015u 0
++     442u 0 442.005u {-search*vdd} 460.01u {-search*vdd} 460.015u 0 462u 0
++     462.005u {-search*vdd} 480.01u {-search*vdd} 480.015u 0 482u 0
++     482.005u {-search*vdd} 500.01u {-search*vdd} 500.015u 0 502u 0
++     502.005u {-search*vdd} 520.01u {-search*vdd} 520.015u 0)
 
 * ---- PG hold of the search's trials
 Vpgh  PGH    0    {pgh}

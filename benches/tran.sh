@@ -68,7 +68,7 @@ deck "Wetgap tran: DC trim search on the same circuit" \
   benches/tran.inc benches/tran_dc.inc benches/calib.ctl > "$run/dc_run.sp"
 
 # ---- runs ----
-simulate() {  # simulate NAME SECONDS: ngspice on NAME.sp, then its log checked
+run_deck() {  # run_deck NAME SECONDS: ngspice on NAME.sp, then its log checked
   local start=$SECONDS
   (cd "$run" && timeout "$2" ngspice -b "$1.sp" > "$1.log" 2>&1)
   local code=$?
@@ -82,6 +82,19 @@ simulate() {  # simulate NAME SECONDS: ngspice on NAME.sp, then its log checked
     echo "tran.sh: $1.sp logged an error (see $run/$1.log)" >&2
     return 1
   fi
+}
+
+# A deck that stops on 'timestep too small' runs once more with the other
+# integration method (Gear and trapezoidal stop at different points on this
+# circuit, design notes); its figures then come from that second, complete run.
+simulate() {  # simulate NAME SECONDS
+  run_deck "$1" "$2" && return 0
+  grep -q -i 'timestep too small' "$run/$1.log" || return 1
+  sed 's/method=gear/method=TRAP_OR_GEAR/; s/method=trap/method=gear/; s/method=TRAP_OR_GEAR/method=trap/' \
+    "$run/$1.sp" > "$run/${1}_other.sp"
+  echo "tran.sh: $1.sp stopped on 'timestep too small'; ${1}_other.sp runs it with the other integration method" >&2
+  mv "$run/$1.log" "$run/${1}_stopped.log"
+  run_deck "${1}_other" "$2"
 }
 
 measure() {

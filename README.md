@@ -25,11 +25,22 @@ offset, then the loop closes and READY rises.
    SAR (rtl/wetgap_ctrl.sv in d_cosim): CLK, RST_N, UP, CMP → CAL, CMPRST, TRIM[5:0], READY
 ```
 
-## Results
+## 1. Results
+
+The table below is signoff's own (`spec/table.md`) from RUN_NAME. Figures at
+ss_cold and ff_hot and on mismatch samples are included; drawn leaves (npn_array,
+sub_mirror, op1_pair) are simulated from their extraction where a row says so.
+Every open item is in `signoff/pending` with its reason; the design notes
+(`doc/design-notes.md`) hold the attempts behind each open row, and the review
+table (`doc/design_review.rst`) the test or run behind each review case.
 
 RESULTS_TABLE
 
-## Commands
+Plots from that run (made by `doc/plot_datasheet.py`): `doc/startup_tt.png` (start-up
+and calibration at tt) and `doc/vref_vs_temp.png` (calibrated VREF against
+temperature at the three corners). The drawn core is in `doc/core_layout.png`.
+
+## 2. Commands
 
     make demo     # the main job: start-up and calibration at typical (tt, 1.2 V, 27 C);
                   # prints VREF, READY time and code, writes build/demo/wetgap_demo.png
@@ -48,7 +59,7 @@ with its d_cosim and Icarus, Yosys and the IHP SG13G2 kit under `$PDK_ROOT`. Onl
 `SIGNOFF PASS` on the last line of `signoff run` is signed off; `SIGNOFF OPEN` means
 every failing item is listed, with its reason, in `signoff/pending`.
 
-## Layout of the repository
+## 3. Layout of the repository
 
 `ip/` SPICE blocks · `rtl/` SystemVerilog · `benches/` ngspice decks · `tb/` logic
 build and smoke bench · `layout/` the core's drawing script and rule script ·

@@ -212,14 +212,16 @@ once the benches were rebuilt, `signoff sim signoff/wetgap.toml BENCH --corner C
     (bench runs). An rshunt of 1 Tohm on every node (1 pA/V, far under the nA
     currents of the core) let all three run. Later failures came at two places:
     50 ns after a trial's comparator reset fell, where the search's altered level
-    reached the circuit through 1 kohm and 20 fF as a 20 ps step, and 5.2 us into
-    the ramp of the tc bench's 100 C run (see also notes 36 and 41). Copies of the
-    failing decks ran through with 5 pF on the control inputs (5 ns edges, as the
-    logic's), and with trapezoidal integration in place of Gear; a maximum step of
-    0.1 us and reltol 1e-4 did not help. The DC benches and the tran bench's search
-    now integrate trapezoidally with 5 ns control edges; the SAR's transient keeps
-    Gear, which has not stopped there. Every bench stops with an error when its
-    transient ends early, and signoff then takes no figure.
+    reaches the circuit as a 20 ps step, and 5.2 us into the ramp of the tc bench's
+    100 C run (see also notes 36 and 41). Copies of the failing decks ran through with
+    trapezoidal integration; a maximum step of 0.1 us and reltol 1e-4 did not help.
+    5 pF on the control inputs (5 ns edges) let Gear through a trial, but rang under
+    trapezoidal integration ('trouble with node cal' in two tc runs of a CI run),
+    and backward Euler ran too slowly for the benches' time-outs. The DC benches
+    and the tran bench's search now integrate trapezoidally with 20 fF on the control
+    inputs; the SAR's transient and the startup bench keep Gear, which has not
+    stopped there. Every bench stops with an error when its transient ends early,
+    and signoff then takes no figure.
 34. **Non-quasi-static MOS (second review, case 3).** The loop and tran benches were
     run at tt on a copy with the kit's ``rfmode=1`` (NQS PSP) on the core's PMOS
     sources and the subtraction mirror's units, against the same benches on the
@@ -323,12 +325,27 @@ looks out of reach in this architecture; it stays listed with its figure.
     code_err 3, t_ready 136.5 us); op1's second-stage ratio doubled (tc 46.0 ppm/C
     at ff_hot, but op1's margin fell to 30 deg at tt; with 120 pF more on PG it came
     back to 60 deg at ss_cold, while t_ready rose to 148.5 us at ss_cold and idd to
-    24.7 uA at tt, too close to their limits). Bench runs, 2026-12-25.
-    Fix (fourth attempt): the core PMOS at 64u/16u (1024 um2, half the gate current
-    and half the gate capacitance), op1's second stage at 1:6 (copies of 12 units)
-    and 60 pF of MIM from PG to VDD for the capacitance given up. Bench runs: tc
-    45.3 ppm/C at ff_hot; op1's margin 68.3 / 61.6 / 75.4 deg and op2's 51.8 / 55.9 /
-    56.6 deg at tt / ss_cold / ff_hot; op1's loop gain 54.5 / 76.4 / 40.9 dB; t_ready
-    128.5 us at ss_cold. The costs: the PMOS sources' share of vref_sigma rises by
-    about the square root of two (halved area), and op2's loop gain at ff_hot fell
-    from 39.0 to 33.1 dB (the shorter PMOS's lower output resistance at W).
+    24.7 uA at tt, too close to their limits). Bench runs of 2026-12-25 and 26.
+    Fix (fourth attempt): the core PMOS at 45u/22.5u (1013 um2, W/L 2 as before so
+    that every PG copy keeps its current; half the gate current and half the gate
+    capacitance), op1's second stage at 1:6 (copies of 12 units) and 60 pF of MIM
+    from PG to VDD for the capacitance given up. Bench runs of the same change with
+    the PMOS at 64u/16u: tc 45.3 ppm/C at ff_hot; op1's margin 68.3 / 61.6 / 75.4 deg
+    and op2's 51.8 / 55.9 / 56.6 deg at tt / ss_cold / ff_hot. At 64u/16u the trim
+    DAC's PG copy ran at half its current and the trim range ran out at +-4 sigma;
+    W/L 2 restored it (tran_offset at ss_cold, offset at +-4 x 0.7 mV: codes 3 and
+    63, t_ready 128.5 us).
+    The costs: the PMOS sources' share of vref_sigma rises by about the square root
+    of two, and op2's loop gain at ff_hot falls (the shorter PMOS's lower output
+    resistance at W). The CI run's figures are in the README's table.
+43. **'timestep too small' once more.** The CI run before the last stopped in a
+    trial of the loop bench's search at ss_cold (50 ns after a comparator reset
+    fell, trapezoidal) and in the tran bench's SAR transient at tt (19 us, Gear,
+    while the start-up pulled PG). The search's comparator resets now come from a
+    PWL source with 5 ns edges at fixed times (the trials' schedule does not
+    depend on their outcome), whose corners are the solver's breakpoints, in place
+    of levels altered between two steps; the loop bench at ss_cold then ran (bench
+    run). The tran, mc and tran_offset benches run a deck that stopped on
+    'timestep too small' once more with the other integration method and take
+    their figures from that second, complete run; the first run's log is kept
+    beside it (NAME_stopped.log).

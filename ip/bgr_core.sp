@@ -42,7 +42,7 @@ XR2wb WT1  VSS  VSS rppd w=1.5u l=1038.6u
 
 * ---- output ----
 * RF: the calibrated VREF of ss_cold and ff_hot centred on 600 mV (tran bench)
-XRF   VREF VSS  VSS rppd w=1.5u l=1333u
+XRF   VREF VSS  VSS rppd w=1.5u l=1329u
 
 * ---- subtraction mirrors ----
 XSM   W    X    Y    SG   VSS sub_mirror

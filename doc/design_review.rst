@@ -20,7 +20,8 @@ Runs named in the table:
   schematic netlists, one bench and one corner a run, 2026-12-25.
 - *CI run*: ``signoff run signoff/wetgap.toml`` inside ``.ci/run`` on a clean clone
   (extracted leaves where drawn), 2026-12-25; its table is the README's.
-- *crossings*: ``make crossings`` (``benches/study/crossings.toml``), 2026-12-25.
+- *crossings*: ``make crossings`` (``benches/study/crossings.toml``), 2026-12-25, on
+  the design before its last three changes (design notes 40 to 43), not rerun since.
 
 2. Review table
 ---------------
@@ -42,70 +43,70 @@ figure), *open* (listed in ``signoff/pending``) or *wrong* (the figure that show
      - major
      - Group shares measured with the kit's ``mm_ok``; areas raised where the loops'
        speed allowed. Open: three attempts recorded (design notes, section 4).
-     - mc bench, 50 samples with the SAR at each (row vref_sigma); study
-       ``make study-mm``. Open.
+     - mc bench, 50 samples with the SAR at each (row vref_sigma): SIGMA_FIG;
+       study ``make study-mm``. Open (listed).
    * - DR2
      - tc at 125 C: collector-substrate leakage unbalanced between Q1 and Q2
      - major
      - Balance units with C = B = E = X: 224 (not 252), so that the leakage diverted
        from Q1 is paid back in the PTAT term (design notes 21).
-     - tc bench at each corner (row tc). Fixed at tt and ss_cold; ff_hot open
-       (section 4).
+     - tc bench at each corner (row tc): TC_FIGS. Fixed.
    * - DR3
      - op1's phase margin under 20 deg with a high-gain first stage
      - critical
      - PG is op1's only high-impedance node; low-gain first stage, cascoded second
        stage, Rc-Cc lag to VDD.
-     - loop bench (row op1_pm). Fixed.
+     - loop bench (row op1_pm): OP1PM_FIGS deg. Fixed.
    * - DR4
      - late SAR bits repeat earlier decisions; SAR code off the DC search's
      - critical
      - Comparator against the held PG, reset at each bit, powered in CAL only; the
        tran bench prints the SAR's and the DC search's codes.
-     - tran bench (rows code_err, code_err_mismatch). Fixed at every corner.
+     - tran bench (rows code_err, code_err_mismatch): CODEERR_FIGS. Fixed.
    * - DR5
      - ready too slow at ss_cold; SG slewed by a small tail
      - major
      - SG preset by the start-up, op2's tail from two mirror units, core-up flag
        before SETTLE (design notes 20, 23).
-     - tran bench (row ready). Fixed.
+     - tran bench (row ready): READY_FIGS us. Fixed.
    * - DR6
      - trim drifts with temperature on mismatched parts
      - major
      - op1's tail a PTAT copy (SG), trim unit from PG, so the correction is flat.
-     - tc bench on 10 mismatch samples (row tc_mismatch).
+     - tc bench on 10 mismatch samples (row tc_mismatch): TCMM_FIG. Open (listed).
    * - DR7
      - idd over 25 uA from the comparator's crowbar current
      - major
      - Comparator powered in CAL only.
-     - tran bench at tt (row idd). Fixed.
+     - tran bench at tt (row idd): IDD_FIG uA. Fixed.
    * - DR8
      - op2's margin in CAL unshown
      - major
      - The loop bench probes SG in normal mode and in CAL; op2_pm is the worse.
        op2's gm is cut in CAL by a degeneration resistor.
-     - loop bench (row op2_pm), planted fault op2_rd_small. Fixed.
+     - loop bench (row op2_pm): OP2PM_FIGS deg; planted fault op2_rd_small. Fixed.
    * - DR9
      - op1 and op2 input range at ss_cold
      - major
      - op1 on taps at 0.45 of R2, op2 on its own at 0.62 (design notes 26).
-     - line and tran benches at ss_cold. Fixed.
+     - line and tran benches at ss_cold (line LINE_SS %). Fixed.
    * - DR10
      - whole-circuit transient stalls or overruns CI
      - minor
      - ``selft=0`` on every npn13G2; saved vectors limited; Gear with KLU and rshunt.
-     - tran bench wall time (tran_run_wall_s). Fixed.
+     - tran bench wall time (tran_run_wall_s, WALL_FIG s at tt). Fixed.
    * - R2-1
      - start-up released on W close to X, where op1 is blind
      - critical
      - The start-up acts on sensed bipolar current, proportional to its deficit.
-     - startup bench, four zero states at op1 offset +-4 sigma (row startup).
-       Fixed at tt, ss_cold, ff_hot.
+     - startup bench, four zero states at op1 offset +-4 sigma (row startup):
+       STUCK_FIGS stuck cases. Fixed.
    * - R2-2
      - RESETTLE timed on a part with no offset
      - major
      - Counts taken from runs with op1's offset forced to +-4 sigma.
-     - tran_offset bench (rows ready_offset, ready_vref_offset_hi and _lo).
+     - tran_offset bench (rows ready_offset, ready_vref_offset_hi and _lo):
+       OFFSET_FIGS. Fixed.
    * - R2-3
      - op1's crossover above MP's f_T; quasi-static models hide it
      - major
@@ -118,7 +119,7 @@ figure), *open* (listed in ``signoff/pending``) or *wrong* (the figure that show
      - major
      - Locked row vref_error; project rows vref_abs_tc and vref_abs_line (largest
        abs(VREF - 600 mV) over the calibrated sweeps, at most 12 mV).
-     - tran, tc and line benches.
+     - tran, tc and line benches: VREFERR_FIGS. Fixed.
    * - R2-5
      - no signal to reset the comparator at each bit
      - major
@@ -129,35 +130,39 @@ figure), *open* (listed in ``signoff/pending``) or *wrong* (the figure that show
      - critical
      - Start-up with proportional pull-down and SG preset, core-up flag, op2's gm cut
        in CAL; counts 30 / 1 / 2 / 50 (design notes 20).
-     - tran bench: code_err 0 at tt, ss_cold, ff_hot; vref_error 5.8 / 9.5 / 3.3 mV;
-       tran_offset bench for the forced-offset runs. Fixed.
+     - tran bench: code_err and vref_error CODEVERR_FIGS; tran_offset bench at
+       +-4 sigma: OFFSET_FIGS. Fixed.
    * - R3-2
      - limit cycle at ss_cold with the trim at 32; start-up not shown
      - critical
      - The pull-down fades to off as the sensed current reaches its threshold (a
        sixth of the working sense); the startup bench built.
-     - startup bench: stuck_cases 0 at tt, ss_cold, ff_hot (8 cases each); loop
-       bench at the found code. Fixed. Crossings: 2 slow cases at ff, 125 C, 1.08 V
-       (listed).
+     - startup bench: STUCK_FIGS stuck cases of 8 at tt, ss_cold, ff_hot; loop
+       bench at the found code. Fixed. Crossings (older design): 2 of 8 cases at
+       ff, 125 C, 1.08 V still 0.06 % from the working point at 200 us (listed).
    * - R3-3
      - trim range and centring unproven; one LSB 2.67 mV
      - critical
-     - Codes found 31, 31, 32 at tt, ss_cold, ff_hot (centred); one LSB 2.34 mV at
-       VREF; op1's share of the spread before trim about 5.4 LSB sigma, so +-4 sigma
-       is +-22 LSB inside +-32.
-     - tran bench codes; tran_offset bench (codes at +-4 sigma). Fixed.
+     - The SAR's codes over 50 mismatch samples spread 6.5 LSB (sigma) about a
+       mean of 31.4 (the CI run before the last); op1's offset sigma is about
+       0.7 mV at 0.1 mV a code.
+     - tran bench codes; tran_offset bench, codes at +4 and -4 sigma: OFFSET_CODES.
+       Fixed; at ss_cold the -4 sigma case ends at code 63, the range's end.
    * - R3-4
      - DC loop gain: op2 7 dB at ff_hot; line 0.55 %, PSRR 37 dB at tt
      - major
-     - op1's output cascoded on both sides; op2 on its own taps.
-     - loop bench prints op1_t0_db and op2_normal_t0_db: 48.8 / 38.9 / 31.8 dB and
-       50.0 / 50.8 / 29.0 dB (bench runs). Open at ff_hot (section 4).
+     - op1's output cascoded on both sides, its cascode bias from a PG copy on a
+       resistor, minimum-size trim switches, op2's tail cascoded, the SG preset
+       switch's source held from a PG copy (design notes 37 to 40).
+     - loop bench prints op1_t0_db and op2_normal_t0_db: T0_FIGS at tt / ss_cold /
+       ff_hot. op2 at least 40 dB met; op1 short of 75 dB (listed).
    * - R3-5
      - VREF droops at the hot end; box TC 50 / 132 / 174 ppm/C
      - major
      - Leakage balance 224, start-up stack replica, gate-current balance in op2
-       (design notes 21).
-     - tc bench: 18.3 / 22.9 / 76.6 ppm/C (bench runs). ff_hot open.
+       (design notes 21); the core PMOS's gate current on PG halved and op1's
+       second stage at 1:6 (design note 42).
+     - tc bench: TC_FIGS. Fixed.
    * - R3-6
      - sigma measured on a code the part never finds
      - major
@@ -181,12 +186,14 @@ figure), *open* (listed in ``signoff/pending``) or *wrong* (the figure that show
    * - R3-9
      - 'timestep too small' on Q1; figures from aborted runs
      - major
-     - Gear with KLU, rshunt of 1 Tohm, control edges through 1 kohm and 20 fF; every
-       deck stops with an error when its transient ends early (design notes 33).
-     - every transient bench. Fixed in the bench runs.
+     - rshunt of 1 Tohm, selft=0 in the extraction, trapezoidal DC benches, the
+       search's resets from a PWL source, one rerun of a stopped SAR deck with the
+       other method; every deck stops with an error when its transient ends early
+       (design notes 33, 36, 41, 43).
+     - every transient bench. Still open: R39_FIG (listed).
    * - R3-10
      - bench arithmetic untested; two doc folders; long headers; no wire loads
      - minor
      - ``benches/measure.py`` with ``tests/test_measure.py``; one ``doc/``; one banner
        a file; estimated wire loads in ``ip/wetgap.sp`` and the probed top.
-     - ``tests/test_measure.py`` (106 cases). Fixed.
+     - ``tests/test_measure.py`` (107 cases). Fixed.

@@ -349,3 +349,11 @@ looks out of reach in this architecture; it stays listed with its figure.
     'timestep too small' once more with the other integration method and take
     their figures from that second, complete run; the first run's log is kept
     beside it (NAME_stopped.log).
+
+**tc_mismatch (60 ppm/C on mismatch samples at tt).** With the trim nulling op1's
+offset at the calibration temperature, the correction drifts with temperature on a
+mismatched part unless the trim current and op1's gm keep their ratio (DR6). In the
+CI run before the last, 6 of 10 samples ran: 22 to 89 ppm/C, four above the limit;
+the other four stopped on 'timestep too small' in a hot run about 20 us into its ramp
+(trapezoidal integration, 75 to 125 C). Both stay listed; the drift has had no
+attempt of its own in this release beyond the PTAT tail of DR6.

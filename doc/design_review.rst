@@ -43,70 +43,70 @@ figure), *open* (listed in ``signoff/pending``) or *wrong* (the figure that show
      - major
      - Group shares measured with the kit's ``mm_ok``; areas raised where the loops'
        speed allowed. Open: three attempts recorded (design notes, section 4).
-     - mc bench, 50 samples with the SAR at each (row vref_sigma): SIGMA_FIG;
+     - mc bench, 50 samples with the SAR at each (row vref_sigma): 1.34 % over the samples whose runs gave a figure (signoff takes no figure from a set with 2 of 50 missing), 2.97 % before calibration (CI run);
        study ``make study-mm``. Open (listed).
    * - DR2
      - tc at 125 C: collector-substrate leakage unbalanced between Q1 and Q2
      - major
      - Balance units with C = B = E = X: 224 (not 252), so that the leakage diverted
        from Q1 is paid back in the PTAT term (design notes 21).
-     - tc bench at each corner (row tc): TC_FIGS. Fixed.
+     - tc bench at each corner (row tc): 4.3 / 31.8 / 37.3 ppm/C at tt / ss_cold / ff_hot (CI run). Fixed.
    * - DR3
      - op1's phase margin under 20 deg with a high-gain first stage
      - critical
      - PG is op1's only high-impedance node; low-gain first stage, cascoded second
        stage, Rc-Cc lag to VDD.
-     - loop bench (row op1_pm): OP1PM_FIGS deg. Fixed.
+     - loop bench (row op1_pm): 73.0 / 68.2 / 78.2 deg at tt / ss_cold / ff_hot (CI run, extracted leaves). Fixed.
    * - DR4
      - late SAR bits repeat earlier decisions; SAR code off the DC search's
      - critical
      - Comparator against the held PG, reset at each bit, powered in CAL only; the
        tran bench prints the SAR's and the DC search's codes.
-     - tran bench (rows code_err, code_err_mismatch): CODEERR_FIGS. Fixed.
+     - tran bench (rows code_err, code_err_mismatch): 1 / 0 / 1 LSB at tt / ss_cold / ff_hot, 0 on all 10 samples (CI run; 3 samples listed, see R3-9). Fixed.
    * - DR5
      - ready too slow at ss_cold; SG slewed by a small tail
      - major
      - SG preset by the start-up, op2's tail from two mirror units, core-up flag
        before SETTLE (design notes 20, 23).
-     - tran bench (row ready): READY_FIGS us. Fixed.
+     - tran bench (row ready): 116.5 / 128.5 / 110.5 us at tt / ss_cold / ff_hot (CI run). Fixed.
    * - DR6
      - trim drifts with temperature on mismatched parts
      - major
      - op1's tail a PTAT copy (SG), trim unit from PG, so the correction is flat.
-     - tc bench on 10 mismatch samples (row tc_mismatch): TCMM_FIG. Open (listed).
+     - tc bench on 10 mismatch samples (row tc_mismatch): 10.5 to 103.6 ppm/C on 8 of 10 samples, four above 60; 2 stopped (CI run). Open (listed).
    * - DR7
      - idd over 25 uA from the comparator's crowbar current
      - major
      - Comparator powered in CAL only.
-     - tran bench at tt (row idd): IDD_FIG uA. Fixed.
+     - tran bench at tt (row idd): 21.7 uA (CI run). Fixed.
    * - DR8
      - op2's margin in CAL unshown
      - major
      - The loop bench probes SG in normal mode and in CAL; op2_pm is the worse.
        op2's gm is cut in CAL by a degeneration resistor.
-     - loop bench (row op2_pm): OP2PM_FIGS deg; planted fault op2_rd_small. Fixed.
+     - loop bench (row op2_pm): 52.1 / 55.9 / 54.7 deg at tt / ss_cold / ff_hot, CAL mode the worse (CI run); 35.9 to 41.5 deg under the fault; planted fault op2_rd_small. Fixed.
    * - DR9
      - op1 and op2 input range at ss_cold
      - major
      - op1 on taps at 0.45 of R2, op2 on its own at 0.62 (design notes 26).
-     - line and tran benches at ss_cold (line LINE_SS %). Fixed.
+     - line and tran benches at ss_cold (line 0.014 %, CI run). Fixed.
    * - DR10
      - whole-circuit transient stalls or overruns CI
      - minor
      - ``selft=0`` on every npn13G2; saved vectors limited; Gear with KLU and rshunt.
-     - tran bench wall time (tran_run_wall_s, WALL_FIG s at tt). Fixed.
+     - tran bench wall time (tran_run_wall_s, 151 s at tt). Fixed.
    * - R2-1
      - start-up released on W close to X, where op1 is blind
      - critical
      - The start-up acts on sensed bipolar current, proportional to its deficit.
      - startup bench, four zero states at op1 offset +-4 sigma (row startup):
-       STUCK_FIGS stuck cases. Fixed.
+       0 / 0 / 0 stuck cases. Fixed.
    * - R2-2
      - RESETTLE timed on a part with no offset
      - major
      - Counts taken from runs with op1's offset forced to +-4 sigma.
      - tran_offset bench (rows ready_offset, ready_vref_offset_hi and _lo):
-       OFFSET_FIGS. Fixed.
+       READY at 116.5 / 128.5 / 110.5 us, VREF at READY within +0.13 / -0.08 % of final, final VREF within 6.3 mV of 600 mV (CI run). Fixed.
    * - R2-3
      - op1's crossover above MP's f_T; quasi-static models hide it
      - major
@@ -119,7 +119,7 @@ figure), *open* (listed in ``signoff/pending``) or *wrong* (the figure that show
      - major
      - Locked row vref_error; project rows vref_abs_tc and vref_abs_line (largest
        abs(VREF - 600 mV) over the calibrated sweeps, at most 12 mV).
-     - tran, tc and line benches: VREFERR_FIGS. Fixed.
+     - tran, tc and line benches: vref_error 4.6 / 7.0 / 0.6 mV, over the tc sweep 2.4 / 10.2 / 4.0 mV, over the line sweep 2.5 / 7.1 / 4.1 mV at tt / ss_cold / ff_hot (CI run). Fixed.
    * - R2-5
      - no signal to reset the comparator at each bit
      - major
@@ -130,14 +130,14 @@ figure), *open* (listed in ``signoff/pending``) or *wrong* (the figure that show
      - critical
      - Start-up with proportional pull-down and SG preset, core-up flag, op2's gm cut
        in CAL; counts 30 / 1 / 2 / 50 (design notes 20).
-     - tran bench: code_err and vref_error CODEVERR_FIGS; tran_offset bench at
-       +-4 sigma: OFFSET_FIGS. Fixed.
+     - tran bench: code_err and vref_error 1 LSB and 4.6 mV / 0 and 7.0 mV / 1 and 0.6 mV at tt / ss_cold / ff_hot (CI run); tran_offset bench at
+       +-4 sigma: READY at 116.5 / 128.5 / 110.5 us, VREF at READY within +0.13 / -0.08 % of final, final VREF within 6.3 mV of 600 mV (CI run). Fixed.
    * - R3-2
      - limit cycle at ss_cold with the trim at 32; start-up not shown
      - critical
      - The pull-down fades to off as the sensed current reaches its threshold (a
        sixth of the working sense); the startup bench built.
-     - startup bench: STUCK_FIGS stuck cases of 8 at tt, ss_cold, ff_hot; loop
+     - startup bench: 0 / 0 / 0 stuck cases of 8 at tt, ss_cold, ff_hot; loop
        bench at the found code. Fixed. Crossings (older design): 2 of 8 cases at
        ff, 125 C, 1.08 V still 0.06 % from the working point at 200 us (listed).
    * - R3-3
@@ -146,7 +146,7 @@ figure), *open* (listed in ``signoff/pending``) or *wrong* (the figure that show
      - The SAR's codes over 50 mismatch samples spread 6.5 LSB (sigma) about a
        mean of 31.4 (the CI run before the last); op1's offset sigma is about
        0.7 mV at 0.1 mV a code.
-     - tran bench codes; tran_offset bench, codes at +4 and -4 sigma: OFFSET_CODES.
+     - tran bench codes; tran_offset bench, codes at +4 and -4 sigma: 6 and 59 at tt, 3 and 63 at ss_cold, 14 and 51 at ff_hot (CI run).
        Fixed; at ss_cold the -4 sigma case ends at code 63, the range's end.
    * - R3-4
      - DC loop gain: op2 7 dB at ff_hot; line 0.55 %, PSRR 37 dB at tt
@@ -154,7 +154,7 @@ figure), *open* (listed in ``signoff/pending``) or *wrong* (the figure that show
      - op1's output cascoded on both sides, its cascode bias from a PG copy on a
        resistor, minimum-size trim switches, op2's tail cascoded, the SG preset
        switch's source held from a PG copy (design notes 37 to 40).
-     - loop bench prints op1_t0_db and op2_normal_t0_db: T0_FIGS at tt / ss_cold /
+     - loop bench prints op1_t0_db and op2_normal_t0_db: op1 53.2 / 83.0 / 41.3 dB, op2 50.8 / 52.4 / 69.2 dB (CI run) at tt / ss_cold /
        ff_hot. op2 at least 40 dB met; op1 short of 75 dB (listed).
    * - R3-5
      - VREF droops at the hot end; box TC 50 / 132 / 174 ppm/C
@@ -162,7 +162,7 @@ figure), *open* (listed in ``signoff/pending``) or *wrong* (the figure that show
      - Leakage balance 224, start-up stack replica, gate-current balance in op2
        (design notes 21); the core PMOS's gate current on PG halved and op1's
        second stage at 1:6 (design note 42).
-     - tc bench: TC_FIGS. Fixed.
+     - tc bench: 4.3 / 31.8 / 37.3 ppm/C at tt / ss_cold / ff_hot (CI run). Fixed.
    * - R3-6
      - sigma measured on a code the part never finds
      - major
@@ -181,7 +181,7 @@ figure), *open* (listed in ``signoff/pending``) or *wrong* (the figure that show
      - the planted Cc fault is caught only through a missing figure
      - minor
      - Replaced by op2_rd_small: op2's CAL degeneration resistor a decade short,
-       op2_pm 40.4 deg at tt (52.3 deg unpatched).
+       op2_pm 35.9 deg at tt under the patch (52.1 deg without), CI run.
      - ``[[fault]]`` in ``signoff/wetgap.toml``. Fixed.
    * - R3-9
      - 'timestep too small' on Q1; figures from aborted runs
@@ -190,7 +190,7 @@ figure), *open* (listed in ``signoff/pending``) or *wrong* (the figure that show
        search's resets from a PWL source, one rerun of a stopped SAR deck with the
        other method; every deck stops with an error when its transient ends early
        (design notes 33, 36, 41, 43).
-     - every transient bench. Still open: R39_FIG (listed).
+     - every transient bench. Still open: in the CI run 2 of 50 mc samples, 2 of 10 tc samples and the first runs of 3 of 10 tran samples stopped on 'timestep too small', all at typical on mismatch samples (listed).
    * - R3-10
      - bench arithmetic untested; two doc folders; long headers; no wire loads
      - minor

@@ -283,7 +283,8 @@ npn array 0.52 %, op2 0.42 %, resistors 0.38 %. Attempts:
    the 47 of 50 samples that ran, at the DC search's code (first release's CI run).
 2. The second release's circuit, with the SAR at each sample: 1.52 % calibrated,
    3.36 % before calibration, over 10 samples of the tran bench at tt (bench run);
-   the mc row's 50-sample figure is in the README's table.
+   after design note 42, about 1.34 % calibrated and 2.97 % before calibration over
+   the mc bench's samples (last CI run; 2 of 50 stopped, so the row has no figure).
 3. MP at 8192 um2 and op2's pair four times larger (scratch runs): PG's and the taps'
    capacitance slowed both loops, READY came at 190 us at tt and several runs had
    not settled at the end; reverted.
@@ -338,7 +339,7 @@ looks out of reach in this architecture; it stays listed with its figure.
     The costs: the PMOS sources' share of vref_sigma rises by about the square root
     of two, and op2's loop gain at ff_hot falls (the shorter PMOS's lower output
     resistance at W). The CI run's figures are in the README's table.
-43. **'timestep too small' once more.** The CI run before the last stopped in a
+43. **'timestep too small' once more.** An earlier CI run stopped in a
     trial of the loop bench's search at ss_cold (50 ns after a comparator reset
     fell, trapezoidal) and in the tran bench's SAR transient at tt (19 us, Gear,
     while the start-up pulled PG). The search's comparator resets now come from a
@@ -353,7 +354,8 @@ looks out of reach in this architecture; it stays listed with its figure.
 **tc_mismatch (60 ppm/C on mismatch samples at tt).** With the trim nulling op1's
 offset at the calibration temperature, the correction drifts with temperature on a
 mismatched part unless the trim current and op1's gm keep their ratio (DR6). In the
-CI run before the last, 6 of 10 samples ran: 22 to 89 ppm/C, four above the limit;
-the other four stopped on 'timestep too small' in a hot run about 20 us into its ramp
-(trapezoidal integration, 75 to 125 C). Both stay listed; the drift has had no
+last CI run, 8 of 10 samples ran: 10.5 to 103.6 ppm/C, four above the limit; the
+other two stopped on 'timestep too small' about 20 us into a temperature run's ramp
+(trapezoidal integration; in the run before, four of ten stopped in the 75 to 125 C
+runs). Both stay listed; the drift has had no
 attempt of its own in this release beyond the PTAT tail of DR6.

@@ -80,7 +80,7 @@ temperature at the three corners). The drawn core is in `doc/core_layout.png`.
     make test     # the tests, as CI runs them (.ci/run): signoff on every configuration
                   # in signoff/, the project's own checks, the pending list
 
-CI (`.ci/run` on a clean clone, empty HOME, 8 cores): about 30 minutes (1781 s for the
+CI (`.ci/run` on a clean clone, empty HOME, 8 cores): about 30 minutes (1737 s for the
 tests on 2026-12-26), most of it the mismatch runs (50 mc samples, 10 tran and 10 tc
 samples) and the corner runs of the DC benches.
 

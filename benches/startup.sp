@@ -22,7 +22,8 @@ Xw VDD 0 VREF CAL CMPRST T5 T4 T3 T2 T1 T0 CMP UP wetgap_open
 
 * ---- op1's offset: offset_sign * 4 sigma at its input
 * offset_sigma: op1's input-referred sigma, 0.7 mV: the SAR's codes over 50
-* mismatch samples spread 7.0 LSB (mc bench) at 0.1 mV a code (tran_offset); vos
+* mismatch samples spread 6.5 LSB (mc bench, CI run of 2026-12-26) at about 0.1 mV a
+* code (tran_offset at ss_cold); vos
 * replaces top_open.inc's zero
 .param offset_sigma=0.7m offset_sign=1
 .param vos={offset_sign*4*offset_sigma}

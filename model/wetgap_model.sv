@@ -31,6 +31,7 @@ module wetgap_model (
     real r1       = 334.0e3;     // R1, ohm (fitted)
     real rf       = 230.0e3;     // RF, ohm (fitted)
     real v_sys    = 0.0;         // offsets of the loops referred to VREF, V
+    real v_sys2   = 0.0;         // and their change over temperature, V/K^2
     real vdd0     = 1.2;         // supply of the block runs, V
     real k_line   = 0.0;         // dVREF/dVDD
     // op1's offset to VREF: g_os(T) = g0 (1 + g1 dT + g2 dT^2)
@@ -59,6 +60,7 @@ module wetgap_model (
         void'($value$plusargs("r1=%f", r1));
         void'($value$plusargs("rf=%f", rf));
         void'($value$plusargs("v_sys=%f", v_sys));
+        void'($value$plusargs("v_sys2=%f", v_sys2));
         void'($value$plusargs("vdd0=%f", vdd0));
         void'($value$plusargs("k_line=%f", k_line));
         void'($value$plusargs("g0=%f", g0));
@@ -104,7 +106,7 @@ module wetgap_model (
         i_core   = i_ctat + i_ptat / (1.0 - SUB);
         // op1's offset moves the PTAT pair's delta V_BE
         g_os     = g0 * (1.0 + g1 * dt + g2 * dt * dt);
-        vref_static = rf * i_core + v_sys + g_os * (offset + v_trim(code))
+        vref_static = rf * i_core + v_sys + v_sys2 * dt * dt + g_os * (offset + v_trim(code))
                     + k_line * (supply - vdd0);
     endfunction
 

@@ -1,0 +1,127 @@
+#!/usr/bin/env bash
+# ==============================================================================
+# model.sh -- real-number model fitted and checked against transistors
+# ==============================================================================
+# Command bench of the model_match and trim_dnl rows, once per corner. Block
+# runs at the corner make the model's parameters (benches/model_fit.py), which
+# are written to the run folder only:
+#   model_core  the top from rest, CAL low, codes 16 then 48, at -40, 27 and
+#               125 C, and code 16 at the other supply (benches/model_core.ctl)
+#   model_op1   op1 alone at the top's working point at code 32 (midway
+#               between the two codes' points): its output current at
+#               every code and its transconductance (benches/model_op1.inc)
+# The model then runs with the SAR logic (model/wetgap_system.sv, Icarus) and
+# is compared with the whole circuit, calibrated by the DC trim search at the
+# corner and run from rest at the three temperatures (model_circuit).
+set -uo pipefail
+root=$(pwd)
+run=${SIGNOFF_DIR:?}
+vdd=${SIGNOFF_VDD:?}
+temp=${SIGNOFF_TEMP:?}
+code_a=16
+code_b=48
+split=300u
+end=450u
+line_vdd=$(awk -v v="$vdd" 'BEGIN { print (v < 1.26) ? v + 0.06 : v - 0.06 }')
+
+# ---- ngspice set-up ----
+osdi=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi
+cat > "$run/.spiceinit" <<EOI
+set num_threads=1
+set ng_nomodcheck
+set norefvalue
+osdi $osdi/mosvar.osdi
+osdi $osdi/psp103.osdi
+osdi $osdi/psp103_nqs.osdi
+osdi $osdi/r3_cmc.osdi
+setcs sourcepath = ( \$sourcepath '$root' )
+EOI
+
+deck() {  # deck TITLE FILE...: the title, header, leaf cells, then the files
+  echo "$1"; shift
+  echo ".include $SIGNOFF_HEADER"
+  echo ".include $SIGNOFF_NETLIST"
+  for file in "$@"; do cat "$root/$file"; done
+  echo ".end"
+}
+
+# the top and its sources as in the DC benches (tc, line), with their solver
+# options: on the tran bench's netlist and options a run from rest at 125 C
+# stopped on 'timestep too small'
+top_deck() {  # top_deck TITLE FILE...
+  local title=$1; shift
+  deck "$title" benches/dut.inc "$@" | sed 's/^\.end$/.options method=trap reltol=1e-5 klu\n.end/'
+}
+
+run_deck() {  # run_deck NAME SECONDS: ngspice on NAME.sp, then its log checked
+  local start=$SECONDS
+  (cd "$run" && timeout "$2" ngspice -b "$1.sp" > "$1.log" 2>&1)
+  local code=$?
+  echo "${1}_wall_s = $((SECONDS - start))"
+  if [ $code -ne 0 ]; then
+    echo "model.sh: $1.sp exited with $code (see $run/$1.log)" >&2
+    tail -n 5 "$run/$1.log" >&2
+    return 1
+  fi
+  if grep -n -i -E '^error|timestep too small|simulation\(s\) aborted' "$run/$1.log" >&2; then
+    echo "model.sh: $1.sp logged an error (see $run/$1.log)" >&2
+    return 1
+  fi
+}
+
+fit() {
+  /usr/bin/python3 benches/model_fit.py "$@"
+}
+
+# ---- block runs: the top at two codes ----
+alter_b=$(for bit in 5 4 3 2 1 0; do
+  echo "  alter vt$bit dc = $(( (code_b >> bit) & 1 ))*$vdd"
+done)
+top_deck "Wetgap model: the top at codes $code_a and $code_b" benches/model_core.ctl \
+  | sed "s/CODE_A/$code_a/; s/SPLIT_TIME/$split/g; s/END_TIME/$end/g" \
+  | sed "s/LINE_VDD/$line_vdd/; s/CORNER_TEMP/$temp/" \
+  | awk -v lines="$alter_b" '/^ *ALTER_CODE_B$/ { print lines; next } { print }' \
+  > "$run/model_core.sp"
+run_deck model_core 900 || exit 1
+
+# ---- block runs: op1 at the top's working point ----
+case $temp in
+  -40) corner_table=model_core0.txt ;;
+  27)  corner_table=model_core1.txt ;;
+  125) corner_table=model_core2.txt ;;
+  *)   echo "model.sh: the corner's temperature $temp C is not -40, 27 or 125" >&2; exit 2 ;;
+esac
+# code 32, where CAL starts, lies midway between the two codes; they differ in
+# the MSB alone, so a slip in its units still leaves a step between them
+point=$(fit point "$run/$corner_table" --at 300e-6 --and 450e-6) || exit 1
+value() { sed -n "s/^$1 = //p" <<< "$point"; }
+deck "Wetgap model: op1 at every trim code" benches/model_op1.inc \
+  | sed "s/XT_V/$(value xt)/; s/PG_V/$(value pg)/; s/SG_V/$(value sg)/; s/VDD_V/$vdd/g" \
+  > "$run/model_op1.sp"
+run_deck model_op1 300 || exit 1
+
+# ---- parameters ----
+fit fit --core "$run"/model_core{0,1,2}.txt --line "$run/model_line.txt" \
+  --op1 "$run/model_op1.txt" --gm "$run/model_op1_gm.txt" \
+  --code-a $code_a --code-b $code_b --split 300e-6 --end 450e-6 \
+  --vdd "$vdd" --line-vdd "$line_vdd" --corner-temp "$temp" \
+  --params "$run/model_params.txt" || exit 1
+
+# ---- the whole circuit, calibrated ----
+top_deck "Wetgap model: the calibrated circuit at three temperatures" \
+  benches/calib.ctl benches/model_circuit.ctl \
+  > "$run/model_circuit.sp"
+run_deck model_circuit 900 || exit 1
+search=$(/usr/bin/python3 benches/measure.py search "$run/calib_run.txt") || exit 1
+echo "$search"
+circuit_code=$(sed -n 's/^dc_code = //p' <<< "$search")
+
+# ---- the model with the SAR logic ----
+iverilog -g2012 -o "$run/model.vvp" rtl/wetgap_ctrl.sv model/wetgap_model.sv \
+  model/wetgap_system.sv > "$run/model_compile.log" 2>&1 \
+  || { cat "$run/model_compile.log" >&2; exit 1; }
+(cd "$run" && timeout 120 vvp -n model.vvp $(cat model_params.txt) +vdd="$vdd" \
+  +temp_c="$temp" +vos=0 > model_run.log 2>&1) \
+  || { echo "model.sh: the model's run failed (see $run/model_run.log)" >&2; exit 1; }
+fit compare --model "$run/model_run.log" --circuit "$run"/model_circuit{0,1,2}.txt \
+  --circuit-code "$circuit_code"

@@ -1,0 +1,7 @@
+# ==============================================================================
+# fastroute.tcl -- global routing layers and adjustment
+# ==============================================================================
+# The platform's layers; a layer adjustment of 0.3 with the tracks of
+# make_tracks.tcl, as signoff's notes on closing advise for ihp-sg13g2.
+set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
+set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)

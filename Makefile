@@ -11,6 +11,7 @@
 #   make extract                   npn_array's extraction with the schematic's selft=0
 #   make layout-rules              own LU.b and wide-metal checks: their test, then the blocks
 #   make core-signoff              signoff run signoff/core.toml (drawn blocks, one row each)
+#   make flow                      the SAR logic through the stock OpenROAD flow, build/flow
 SHELL   := /bin/bash
 CONFIG  := signoff/wetgap.toml
 BENCHES := $(shell awk '/^\[\[/{b=($$0=="[[bench]]")} b && /^name *=/{gsub(/[" ]/,"",$$0); sub(/name=/,"",$$0); print}' $(CONFIG))
@@ -19,7 +20,7 @@ BENCH   ?=
 CORNER  ?= tt
 PY      ?= /usr/bin/python3
 
-.PHONY: all demo test sim study study-mm crossings cosim deps clean layout extract layout-rules core-signoff
+.PHONY: all demo test sim study study-mm crossings cosim deps clean layout extract layout-rules core-signoff flow
 
 all: cosim
 
@@ -88,6 +89,10 @@ layout-rules: layout
 
 core-signoff: layout
 	signoff run signoff/core.toml --out build/signoff-core/run
+
+# routed SAR logic, its violations and slow/fast slacks (flow/run.sh)
+flow:
+	bash flow/run.sh build/flow
 
 clean:
 	rm -rf build

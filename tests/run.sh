@@ -45,6 +45,14 @@ else
   bad "tests/test_measure.py" "$(tail -n 1 build/tests/test_measure.log)"
 fi
 
+# ---- the flow bench's report reader ----
+if /usr/bin/python3 tests/test_flow_parse.py > build/tests/test_flow_parse.log 2>&1; then
+  ok "tests/test_flow_parse.py: $(tail -n 1 build/tests/test_flow_parse.log)"
+else
+  grep -E '^FAIL' build/tests/test_flow_parse.log
+  bad "tests/test_flow_parse.py" "$(tail -n 1 build/tests/test_flow_parse.log)"
+fi
+
 # ---- own layout rules: their test, then the drawn blocks ----
 if make layout-rules PYTHON_EXE="$PYTHON_EXE" > build/tests/layout_rules.log 2>&1; then
   ok "make layout-rules"

@@ -45,12 +45,12 @@ deck() {  # deck TITLE FILE...: the title, header, leaf cells, then the files
   echo ".end"
 }
 
-# the top and its sources as in the DC benches (tc, line), with their solver
-# options: on the tran bench's netlist and options a run from rest at 125 C
-# stopped on 'timestep too small'
+# the top and its sources as in the DC benches (benches/dut.inc), Gear: with
+# trapezoidal integration the run from rest at code 16 and -40 C stopped on
+# 'timestep too small' at 18 us (design notes)
 top_deck() {  # top_deck TITLE FILE...
   local title=$1; shift
-  deck "$title" benches/dut.inc "$@" | sed 's/^\.end$/.options method=trap reltol=1e-5 klu\n.end/'
+  deck "$title" benches/dut.inc "$@" | sed 's/^\.end$/.options method=gear reltol=1e-5 klu\n.end/'
 }
 
 run_deck() {  # run_deck NAME SECONDS: ngspice on NAME.sp, then its log checked

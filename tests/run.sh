@@ -59,6 +59,17 @@ else
   bad "rtl/wetgap_ctrl.sv synthesises" "see build/tests/yosys.log"
 fi
 
+# ---- the SAR bench's reference: schedule and ideal code, known answers ----
+log=build/tests/sar_reference.log
+if iverilog -g2012 -Wall -Wno-timescale -o build/tests/sar_reference.vvp \
+     tb/sar_reference.sv tests/cases/sar_reference_case.sv > "$log" 2>&1 \
+   && vvp -n build/tests/sar_reference.vvp >> "$log" 2>&1 \
+   && grep -qE '^[0-9]+ passed, 0 failed$' "$log"; then
+  ok "tests/cases/sar_reference_case.sv: $(grep -E '^[0-9]+ passed' "$log")"
+else
+  grep -E '^FAIL' "$log"; bad "tests/cases/sar_reference_case.sv" "see $log"
+fi
+
 # ---- the co-simulated SAR against a stand-in comparator ----
 smoke() {  # smoke TARGET UP_AT: runs tb/cosim_smoke.sp, leaves its log in $out
   out=build/tests/cosim_smoke_$1_$2.log

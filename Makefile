@@ -7,6 +7,8 @@
 #   make study, make study-mm      the study runs behind the sizes (design notes)
 #   make crossings                 the ranges' crossing corners, outside CI (design notes)
 #   make cosim                     the SAR logic compiled for ngspice's d_cosim (Icarus)
+#   make sar-tb                    the SAR logic's self-checking bench around the model (Icarus)
+#   make reset-tb                  the SAR logic's outputs after reset from an unknown state (Icarus)
 #   make layout                    the core's leaf blocks, build/layout/{cell}.gds (KLayout)
 #   make extract                   npn_array's extraction with the schematic's selft=0
 #   make layout-rules              own LU.b and wide-metal checks: their test, then the blocks
@@ -19,7 +21,7 @@ BENCH   ?=
 CORNER  ?= tt
 PY      ?= /usr/bin/python3
 
-.PHONY: all demo test sim study study-mm crossings cosim deps clean layout extract layout-rules core-signoff
+.PHONY: all demo test sim study study-mm crossings cosim sar-tb reset-tb deps clean layout extract layout-rules core-signoff
 
 all: cosim
 
@@ -27,6 +29,12 @@ build/cosim/wetgap_ctrl.vvp: rtl/wetgap_ctrl.sv rtl/wetgap_ctrl_cosim.v tb/build
 	bash tb/build_cosim.sh
 
 cosim: build/cosim/wetgap_ctrl.vvp
+
+sar-tb:
+	bash tb/run.sh sar
+
+reset-tb:
+	bash tb/run.sh reset
 
 # Debian packages the project uses beyond the machine's tools (plots)
 deps:

@@ -84,14 +84,6 @@ module reset_tb;
     int    unknown_outputs = 0;
     int    samples         = 0;
 
-    function automatic int unknown_bits(input logic [8:0] outputs);
-        int n;
-        n = 0;
-        for (int i = 0; i < 9; i = i + 1)
-            if (outputs[i] === 1'bx || outputs[i] === 1'bz) n = n + 1;
-        return n;
-    endfunction
-
     task automatic sample(input string moment);
         int n;
         n = unknown_bits({ready, cal, cmp_rst, trim});

@@ -1,5 +1,5 @@
 // =============================================================================
-// sar_reference.sv -- expected SAR schedule and ideal trim code
+// sar_reference.sv -- SAR benches' schedule, ideal trim code, unknown bits
 // =============================================================================
 
 package sar_reference;
@@ -42,6 +42,15 @@ package sar_reference;
     // the cycle whose closing edge samples cmp
     function automatic bit decision_cycle(input int cycle);
         return cal_expected(cycle) && (cycle - CAL_START) % BIT_CYCLES == BIT_CYCLES - 1;
+    endfunction
+
+    // ---- outputs: ready, cal, cmp_rst, trim[5:0] ----
+    function automatic int unknown_bits(input logic [8:0] outputs);
+        int n;
+        n = 0;
+        for (int i = 0; i < 9; i = i + 1)
+            if (outputs[i] === 1'bx || outputs[i] === 1'bz) n = n + 1;
+        return n;
     endfunction
 
     // ---- trim code against op1's offset ----

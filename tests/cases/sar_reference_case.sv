@@ -83,6 +83,13 @@ module sar_reference_case;
         expect_int("decision at 49", decision_cycle(49), 1);
         expect_int("decision at 50", decision_cycle(50), 0);
 
+        // ---- unknown output bits ----
+        expect_int("unknown bits, none", unknown_bits(9'b1_0_1_100000), 0);
+        expect_int("unknown bits, ready X", unknown_bits(9'bx_0_1_100000), 1);
+        expect_int("unknown bits, trim[0] Z", unknown_bits(9'b0_0_1_10000z), 1);
+        expect_int("unknown bits, cal X and trim[5] Z", unknown_bits(9'b0_x_1_z00000), 2);
+        expect_int("unknown bits, all X", unknown_bits(9'bxxxxxxxxx), 9);
+
         // ---- trim offset: bit 0 carries w0 ----
         expect_volts("trim at code 32", trim_volts(32, LSB, 1.0, 2.0, 4.0, 8.0, 16.0, 32.0), 0.0);
         expect_volts("trim at code 0", trim_volts(0, LSB, 1.0, 2.0, 4.0, 8.0, 16.0, 32.0), -32.0 * LSB);

@@ -59,7 +59,7 @@ else
   bad "rtl/wetgap_ctrl.sv synthesises" "see build/tests/yosys.log"
 fi
 
-# ---- the SAR bench's reference: schedule and ideal code, known answers ----
+# ---- the SAR benches' reference: schedule, ideal code, unknown bits ----
 log=build/tests/sar_reference.log
 if iverilog -g2012 -Wall -Wno-timescale -o build/tests/sar_reference.vvp \
      tb/sar_reference.sv tests/cases/sar_reference_case.sv > "$log" 2>&1 \

@@ -168,6 +168,9 @@ module reset_tb;
         end
         vdd = 1.2;
         after_edges(1);
+        if (unknown_bits({ready, cal, cmp_rst, trim}) != 9)
+            $fatal(1, "reset_tb: outputs known before the first reset (ready %b cal %b cmp_rst %b trim %b)",
+                   ready, cal, cmp_rst, trim);
         rst_n = 1'b0;
         #0.001;
         armed = 1'b1;

@@ -5,10 +5,11 @@
 # Command bench of the model_match and trim_dnl rows, once per corner. Block
 # runs at the corner make the model's parameters (benches/model_fit.py), which
 # are written to the run folder only:
-#   model_core  the top from rest, CAL low, codes 16 then 48, at -40, 27 and
-#               125 C, and code 16 at the other supply (benches/model_core.ctl)
-#   model_op1   op1 alone at the top's working point at code 32 (midway
-#               between the two codes' points): its output current at
+#   model_core  the top from rest, CAL low, codes 20, 32 and 44 in turn, at
+#               -40, 27 and 125 C, and code 20 at the other supply
+#               (benches/model_core.ctl)
+#   model_op1   op1 alone at the top's working point at code 32: its output
+#               current at
 #               every code and its transconductance (benches/model_op1.inc)
 # The model then runs with the SAR logic (model/wetgap_system.sv, Icarus) and
 # is compared with the whole circuit, calibrated by the DC trim search at the
@@ -18,10 +19,14 @@ root=$(pwd)
 run=${SIGNOFF_DIR:?}
 vdd=${SIGNOFF_VDD:?}
 temp=${SIGNOFF_TEMP:?}
-code_a=16
-code_b=48
+# The three codes stay apart in op1's output current even with a trim DAC whose
+# MSB has the units of bit 4, a slip that 16, 32 and 48 would not survive.
+code_a=20
+code_m=32
+code_b=44
 split=300u
-end=450u
+middle=450u
+end=600u
 line_vdd=$(awk -v v="$vdd" 'BEGIN { print (v < 1.26) ? v + 0.06 : v - 0.06 }')
 
 # ---- ngspice set-up ----
@@ -74,13 +79,16 @@ fit() {
 }
 
 # ---- block runs: the top at two codes ----
-alter_b=$(for bit in 5 4 3 2 1 0; do
-  echo "  alter vt$bit dc = $(( (code_b >> bit) & 1 ))*$vdd"
-done)
-top_deck "Wetgap model: the top at codes $code_a and $code_b" benches/model_core.ctl \
-  | sed "s/CODE_A/$code_a/; s/SPLIT_TIME/$split/g; s/END_TIME/$end/g" \
+alters() {  # alters CODE: the bit sources' levels of a code
+  for bit in 5 4 3 2 1 0; do
+    echo "  alter vt$bit dc = $(( ($1 >> bit) & 1 ))*$vdd"
+  done
+}
+top_deck "Wetgap model: the top at codes $code_a, $code_m and $code_b" benches/model_core.ctl \
+  | sed "s/CODE_A/$code_a/g; s/SPLIT_TIME/$split/g; s/MIDDLE_TIME/$middle/g; s/END_TIME/$end/g" \
   | sed "s/LINE_VDD/$line_vdd/; s/CORNER_TEMP/$temp/" \
-  | awk -v lines="$alter_b" '/^ *ALTER_CODE_B$/ { print lines; next } { print }' \
+  | awk -v m="$(alters $code_m)" -v b="$(alters $code_b)" \
+      '/^ *ALTER_CODE_M$/ { print m; next } /^ *ALTER_CODE_B$/ { print b; next } { print }' \
   > "$run/model_core.sp"
 run_deck model_core 900 || exit 1
 
@@ -91,9 +99,8 @@ case $temp in
   125) corner_table=model_core2.txt ;;
   *)   echo "model.sh: the corner's temperature $temp C is not -40, 27 or 125" >&2; exit 2 ;;
 esac
-# code 32, where CAL starts, lies midway between the two codes; they differ in
-# the MSB alone, so a slip in its units still leaves a step between them
-point=$(fit point "$run/$corner_table" --at 300e-6 --and 450e-6) || exit 1
+# code 32, where CAL starts
+point=$(fit point "$run/$corner_table" --at 450e-6) || exit 1
 value() { sed -n "s/^$1 = //p" <<< "$point"; }
 deck "Wetgap model: op1 at every trim code" benches/model_op1.inc \
   | sed "s/XT_V/$(value xt)/; s/PG_V/$(value pg)/; s/SG_V/$(value sg)/; s/VDD_V/$vdd/g" \
@@ -103,7 +110,7 @@ run_deck model_op1 300 || exit 1
 # ---- parameters ----
 fit fit --core "$run"/model_core{0,1,2}.txt --line "$run/model_line.txt" \
   --op1 "$run/model_op1.txt" --gm "$run/model_op1_gm.txt" \
-  --code-a $code_a --code-b $code_b --split 300e-6 --end 450e-6 \
+  --codes $code_a $code_m $code_b --ends 300e-6 450e-6 600e-6 \
   --vdd "$vdd" --line-vdd "$line_vdd" --corner-temp "$temp" \
   --params "$run/model_params.txt" || exit 1
 

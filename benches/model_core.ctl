@@ -1,10 +1,11 @@
 * ==============================================================================
 * model_core.ctl -- the model's block runs of the analog top
 * ==============================================================================
-* The top from rest at two fixed trim codes, CAL low: code A to SPLIT_TIME,
-* then code B to END_TIME, at -40, 27 and 125 C; then code A alone at the other
-* supply, at the corner's temperature. benches/model.sh puts in the codes'
-* bit levels, the times, the other supply and the corner's temperature.
+* The top from rest at three fixed trim codes, CAL low: code A to SPLIT_TIME,
+* code M to MIDDLE_TIME, code B to END_TIME, at -40, 27 and 125 C; then code A
+* alone at the other supply, at the corner's temperature. benches/model.sh puts
+* in the codes' bit levels, the times, the other supply and the corner's
+* temperature.
 * Tables: model_core0..2.txt (one a temperature), model_line.txt.
 
 .control
@@ -21,6 +22,14 @@ foreach run_temp -40 27 125
   delete all
   if time[length(time) - 1] lt SPLIT_TIME
     echo "Error: model_core: the run at $run_temp C stopped before SPLIT_TIME"
+    quit 1
+  end
+  ALTER_CODE_M
+  stop when time > MIDDLE_TIME
+  resume
+  delete all
+  if time[length(time) - 1] lt MIDDLE_TIME
+    echo "Error: model_core: the run at $run_temp C stopped before MIDDLE_TIME"
     quit 1
   end
   ALTER_CODE_B

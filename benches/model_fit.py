@@ -5,9 +5,9 @@
 against the whole circuit.
 
 usage: model_fit.py KIND ARGS...
-  point   FILE --at T [--and T] [--y v(xw.xt),v(xw.pg),v(xw.sg)] [--names xt,pg,sg]
+  point   FILE --at T [--y v(xw.xt),v(xw.pg),v(xw.sg)] [--names xt,pg,sg]
   fit     --core F_COLD F_ROOM F_HOT --line FILE --op1 FILE --gm FILE
-          --code-a A --code-b B --split T --end T --vdd V --line-vdd V
+          --codes A M B --ends T_A T_M T_B --vdd V --line-vdd V
           --corner-temp C --params OUT
   compare --model LOG --circuit F_COLD F_ROOM F_HOT --circuit-code N
 
@@ -116,11 +116,9 @@ def solve(matrix, vector):
 # ------------------------------------------------------------------------------
 def kind_point(arguments, report):
     files, options = parse_options(arguments, {
-        "at": (1, REQUIRED), "and": (1, None), "y": (1, "v(xw.xt),v(xw.pg),v(xw.sg)"),
+        "at": (1, REQUIRED), "y": (1, "v(xw.xt),v(xw.pg),v(xw.sg)"),
         "names": (1, "xt,pg,sg")}, 1)
-    times_at = [number(options["at"], "--at")]
-    if options["and"] is not None:
-        times_at.append(number(options["and"], "--and"))
+    at      = number(options["at"], "--at")
     columns = options["y"].split(",")
     names   = options["names"].split(",")
     if len(columns) != len(names):
@@ -128,9 +126,7 @@ def kind_point(arguments, report):
     table = Table(files[0])
     for column, name in zip(columns, names):
         times, values = trace(table, column)
-        points = [segment_value(times, values, at, "%s %s" % (files[0], column))
-                  for at in times_at]
-        report.figure(name, sum(points) / len(points))
+        report.figure(name, segment_value(times, values, at, "%s %s" % (files[0], column)))
 
 # ------------------------------------------------------------------------------
 # fit: the model's parameters
@@ -159,18 +155,18 @@ def v_trim(code, v_lsb, weights):
 def kind_fit(arguments, report):
     _, options = parse_options(arguments, {
         "core": (3, REQUIRED), "line": (1, REQUIRED), "op1": (1, REQUIRED),
-        "gm": (1, REQUIRED), "code-a": (1, REQUIRED), "code-b": (1, REQUIRED),
-        "split": (1, REQUIRED), "end": (1, REQUIRED), "vdd": (1, REQUIRED),
-        "line-vdd": (1, REQUIRED), "corner-temp": (1, REQUIRED),
+        "gm": (1, REQUIRED), "codes": (3, REQUIRED), "ends": (3, REQUIRED),
+        "vdd": (1, REQUIRED), "line-vdd": (1, REQUIRED), "corner-temp": (1, REQUIRED),
         "params": (1, REQUIRED)}, 0)
-    code_a, code_b = (int(number(options[k], "--" + k)) for k in ("code-a", "code-b"))
-    split, end     = number(options["split"], "--split"), number(options["end"], "--end")
-    vdd, line_vdd  = number(options["vdd"], "--vdd"), number(options["line-vdd"], "--line-vdd")
-    corner_temp    = number(options["corner-temp"], "--corner-temp")
-    if code_a == code_b or not (0 <= code_a < CODES and 0 <= code_b < CODES):
-        raise Failure("--code-a and --code-b must be two codes from 0 to 63")
-    if not 0 < split < end:
-        raise Failure("--split must lie between 0 and --end")
+    codes = [number(c, "--codes") for c in options["codes"]]
+    ends  = [number(t, "--ends") for t in options["ends"]]
+    vdd, line_vdd = number(options["vdd"], "--vdd"), number(options["line-vdd"], "--line-vdd")
+    corner_temp   = number(options["corner-temp"], "--corner-temp")
+    if any(c != int(c) or not 0 <= c < CODES for c in codes) or len(set(codes)) != 3:
+        raise Failure("--codes must be three different codes from 0 to 63")
+    codes = [int(c) for c in codes]
+    if not 0 < ends[0] < ends[1] < ends[2]:
+        raise Failure("--ends must rise from above 0")
     if line_vdd == vdd:
         raise Failure("--line-vdd must differ from --vdd")
     if corner_temp not in TEMPERATURES:
@@ -192,29 +188,36 @@ def kind_fit(arguments, report):
     report.figure("trim_dnl_lsb", abs(dnl))
     report.integer("trim_dnl_code", dnl_code)
     report.figure("v_lsb_uv", v_lsb * 1e6)
+    offsets = [v_trim(c, v_lsb, weights) for c in codes]
+    if min(abs(x - y) for x, y in ((offsets[0], offsets[1]), (offsets[1], offsets[2]),
+                                   (offsets[0], offsets[2]))) < 0.5 * v_lsb:
+        raise Failure("two of codes %s lie within half an LSB of each other in op1's "
+                      "output current: no gain from the block runs" % codes)
 
-    # core at the two codes
-    vref_a, vref_b, vbe, tables = [], [], [], []
+    # each temperature: VREF = c0 + g x + h x^2 through the three codes, x the
+    # code's offset at op1's input
+    cores, gains, bends, vbe, tables, segments = [], [], [], [], [], []
     for path, temp in zip(options["core"], TEMPERATURES):
         table = Table(path)
         times, vref = trace(table, "v(vref)")
         _, vx = trace(table, "v(xw.x)")
-        vref_a.append(segment_value(times, vref, split, "VREF at code %d, %s C" % (code_a, fmt(temp))))
-        vref_b.append(segment_value(times, vref, end, "VREF at code %d, %s C" % (code_b, fmt(temp))))
-        vbe.append(segment_value(times, vx, split, "V(X) at %s C" % fmt(temp)))
+        values = [segment_value(times, vref, t, "VREF at code %d, %s C" % (c, fmt(temp)))
+                  for c, t in zip(codes, ends)]
+        c0, g, h = solve([[1, x, x * x] for x in offsets], values)
+        cores.append(c0)
+        gains.append(g)
+        bends.append(h)
+        vbe.append(segment_value(times, vx, ends[1], "V(X) at %s C" % fmt(temp)))
         tables.append((times, vref, table))
+        segments.append(values)
     kelvin = [t + 273.15 for t in TEMPERATURES]
     vts    = [K_OVER_Q * t for t in kelvin]
+    dts    = [t - T0 for t in kelvin]
 
-    # op1's offset to VREF, quadratic in temperature through the three runs
-    trims = v_trim(code_b, v_lsb, weights) - v_trim(code_a, v_lsb, weights)
-    if abs(trims) < 0.5 * v_lsb:
-        raise Failure("codes %d and %d differ by %s LSB in op1's output current: no "
-                      "gain from the block runs" % (code_a, code_b, fmt(trims / v_lsb)))
-    gains = [(b - a) / trims for a, b in zip(vref_a, vref_b)]
-    dts   = [t - T0 for t in kelvin]
-    g     = solve([[1, d, d * d] for d in dts], gains)
-    g0, g1, g2 = g[0], g[1] / g[0], g[2] / g[0]
+    # op1's offset to VREF, each quadratic in temperature through the three runs
+    g0, g1, g2 = solve([[1, d, d * d] for d in dts], gains)
+    h0, h1, h2 = solve([[1, d, d * d] for d in dts], bends)
+    g1, g2 = g1 / g0, g2 / g0
     report.figure("lsb_mv", gains[corner] * v_lsb * 1e3)
 
     # Q1's V_BE: vg0 (1 - T/T0) + vbe0 T/T0 - (eta - 1) V_T ln(T/T0)
@@ -222,18 +225,20 @@ def kind_fit(arguments, report):
                                  for t, vt in zip(kelvin, vts)], vbe)
     eta = eta_less + 1
 
-    # VREF = RF (V_BE/R2 + V_T ln 8 / (R1 (1 - SUB))) + v_sys (1 + ...), code 32.
+    # VREF = RF (V_BE/R2 + V_T ln 8 / (R1 (1 - SUB))) + v_sys (1 + ...), x = 0.
     # RF/R2 is the drawn ratio (one resistor type and width, so their
     # temperature coefficients cancel); the PTAT gain and a quadratic v_sys(T),
     # for the subtraction mirror's ratio and op2's offset over temperature, go
     # through the three runs.
-    cores = [a - gain * v_trim(code_a, v_lsb, weights) for a, gain in zip(vref_a, gains)]
     rf    = RF_OVER_R2 * R2_DRAWN
     b, v_sys, v_sys2 = solve([[vt * math.log(N_AREA), 1, d * d] for vt, d in zip(vts, dts)],
                              [c - RF_OVER_R2 * x for c, x in zip(cores, vbe)])
     r1    = rf / (b * (1 - SUB))
     report.figure("v_sys_mv", v_sys * 1e3)
     report.figure("v_sys2_uv_per_k2", v_sys2 * 1e6)
+    vref_a = [values[0] for values in segments]
+    vref_m = [values[1] for values in segments]
+    split, middle = ends[0], ends[1]
 
     # line slope, at the corner's temperature and code A
     line = Table(options["line"])
@@ -252,10 +257,12 @@ def kind_fit(arguments, report):
     t_band    = last_time_outside(times, vref, vref_a[corner], 0.005 * vref_a[corner], t_up, split)
     if t_band is None:
         t_band = t_up
-    step      = vref_b[corner] - vref_a[corner]
-    t_step    = last_time_outside(times, vref, vref_b[corner], abs(step) * math.exp(-2), split, end)
+    step      = vref_m[corner] - vref_a[corner]
+    t_step    = last_time_outside(times, vref, vref_m[corner], abs(step) * math.exp(-2),
+                                  split, middle)
     if t_step is None or t_step <= split:
-        raise Failure("VREF's step from code %d to %d gives no settling time" % (code_a, code_b))
+        raise Failure("VREF's step from code %d to %d gives no settling time"
+                      % (codes[0], codes[1]))
     tau_up  = max(t_band - t_up, 1e-9) / math.log(200)
     tau_cal = (t_step - split) / 2
     report.figure("t_up_us", (t_up - t_supply) * 1e6)
@@ -264,7 +271,8 @@ def kind_fit(arguments, report):
 
     params = [("vbe0", vbe0), ("vg0", vg0), ("eta", eta), ("r2", R2_DRAWN), ("r1", r1),
               ("rf", rf), ("v_sys", v_sys), ("v_sys2", v_sys2), ("vdd0", vdd), ("k_line", k_line),
-              ("g0", g0), ("g1", g1), ("g2", g2), ("v_lsb", v_lsb)] \
+              ("g0", g0), ("g1", g1), ("g2", g2), ("h0", h0), ("h1", h1), ("h2", h2),
+              ("v_lsb", v_lsb)] \
         + [("w%d" % k, w) for k, w in enumerate(weights)] \
         + [("v_cal", v_cal), ("gm1", gm),
            ("t_up", (t_up - t_supply) * 1e9), ("tau_up", tau_up * 1e9),

@@ -34,10 +34,14 @@ module wetgap_model (
     real v_sys2   = 0.0;         // and their change over temperature, V/K^2
     real vdd0     = 1.2;         // supply of the block runs, V
     real k_line   = 0.0;         // dVREF/dVDD
-    // op1's offset to VREF: g_os(T) = g0 (1 + g1 dT + g2 dT^2)
-    real g0       = -12.0;
-    real g1       = 0.0;
-    real g2       = 0.0;
+    // op1's offset x to VREF: g_os(T) x + h_os(T) x^2, with
+    // g_os = g0 (1 + g1 dT + g2 dT^2) and h_os = h0 + h1 dT + h2 dT^2
+    real g0       = -20.0;       // V/V
+    real g1       = 0.0;         // 1/K
+    real g2       = 0.0;         // 1/K^2
+    real h0       = 0.0;         // 1/V
+    real h1       = 0.0;         // 1/(V K)
+    real h2       = 0.0;         // 1/(V K^2)
     // trim DAC, referred to op1's input: one LSB, the bits' weights in LSB
     real v_lsb    = 0.19e-3;     // V
     real w0 = 1.0, w1 = 2.0, w2 = 4.0, w3 = 8.0, w4 = 16.0, w5 = 32.0;
@@ -66,6 +70,9 @@ module wetgap_model (
         void'($value$plusargs("g0=%f", g0));
         void'($value$plusargs("g1=%f", g1));
         void'($value$plusargs("g2=%f", g2));
+        void'($value$plusargs("h0=%f", h0));
+        void'($value$plusargs("h1=%f", h1));
+        void'($value$plusargs("h2=%f", h2));
         void'($value$plusargs("v_lsb=%f", v_lsb));
         void'($value$plusargs("w0=%f", w0));
         void'($value$plusargs("w1=%f", w1));
@@ -96,7 +103,7 @@ module wetgap_model (
 
     function automatic real vref_static(input real t_c, input real supply,
                                         input logic [5:0] code, input real offset);
-        real t_kelvin, vt, dt, i_ctat, i_ptat, i_core, g_os;
+        real t_kelvin, vt, dt, i_ctat, i_ptat, i_core, g_os, h_os, x;
         t_kelvin = t_c + 273.15;
         vt       = K_OVER_Q * t_kelvin;
         dt       = t_kelvin - T0;
@@ -104,9 +111,12 @@ module wetgap_model (
         i_ctat   = vbe(t_kelvin) / r2;
         i_ptat   = vt * $ln(N_AREA) / r1;
         i_core   = i_ctat + i_ptat / (1.0 - SUB);
-        // op1's offset moves the PTAT pair's delta V_BE
+        // op1's offset moves the PTAT pair's delta V_BE; op1's tail follows the
+        // bipolar current, so the trim's step at VREF grows as VREF falls
+        x        = offset + v_trim(code);
         g_os     = g0 * (1.0 + g1 * dt + g2 * dt * dt);
-        vref_static = rf * i_core + v_sys + v_sys2 * dt * dt + g_os * (offset + v_trim(code))
+        h_os     = h0 + h1 * dt + h2 * dt * dt;
+        vref_static = rf * i_core + v_sys + v_sys2 * dt * dt + g_os * x + h_os * x * x
                     + k_line * (supply - vdd0);
     endfunction
 

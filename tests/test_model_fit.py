@@ -24,15 +24,15 @@ T0         = 300.15
 R2         = 400.3e3
 RF         = 1329.0 / 2308.0 * R2
 TEMPS      = (-40.0, 27.0, 125.0)
-SPLIT      = 300e-6
-END        = 450e-6
+ENDS       = (300e-6, 450e-6, 600e-6)
+CODES      = (20, 32, 44)
 VDD        = 1.2
 LINE_VDD   = 1.32
 
 # the truth that the synthetic runs are made from
 TRUTH = {"vbe0": 0.5225, "vg0": 0.94, "eta": 6.2, "r1": 312.9e3, "v_sys": -15.4e-3,
          "v_sys2": 0.375e-6, "g0": -20.8, "g1": 2.3e-3, "g2": 1.2e-5,
-         "v_lsb": 106.5e-6, "v_cal": -0.3 * 106.5e-6, "gm1": 79.3e-6,
+         "h0": 2.0e3, "h1": 5.0, "h2": 0.02, "v_lsb": 106.5e-6, "v_cal": -0.3 * 106.5e-6, "gm1": 79.3e-6,
          "k_line": 0.98e-3, "t_up": 16.8e-6, "tau_up": 8.9e-6, "tau_cal": 10.0e-6}
 NOMINAL_WEIGHTS = [1.0, 2.0, 4.0, 8.0, 16.0, 32.0]
 
@@ -50,8 +50,10 @@ def vref_of(temp, code, truth, weights=NOMINAL_WEIGHTS, supply=VDD):
     vbe    = truth["vg0"] - (truth["vg0"] - truth["vbe0"]) * kelvin / T0 \
         - (truth["eta"] - 1) * vt * math.log(kelvin / T0)
     gain   = truth["g0"] * (1 + truth["g1"] * dt + truth["g2"] * dt * dt)
+    bend   = truth["h0"] + truth["h1"] * dt + truth["h2"] * dt * dt
+    x      = v_trim(code, truth, weights)
     return RF * (vbe / R2 + vt * math.log(8) / (truth["r1"] * 0.125)) + truth["v_sys"] \
-        + truth["v_sys2"] * dt * dt + gain * v_trim(code, truth, weights) \
+        + truth["v_sys2"] * dt * dt + gain * x + bend * x * x \
         + truth["k_line"] * (supply - VDD), vbe
 
 # ------------------------------------------------------------------------------
@@ -66,27 +68,29 @@ def write_table(name, names, rows):
     return path
 
 
-def core_run(name, temp, truth, weights, code_a=16, code_b=48, supply=VDD, step=0.5e-6,
+def core_run(name, temp, truth, weights, codes=CODES, supply=VDD, step=0.5e-6,
              unsettled=False):
     """From rest: the supply's 10 us ramp, UP at t_up after it passes 90 %, VREF
-    settling at tau_up on code A, then at tau_cal on code B from SPLIT."""
-    vref_a, vbe = vref_of(temp, code_a, truth, weights, supply)
-    vref_b, _   = vref_of(temp, code_b, truth, weights, supply)
-    t_up = 0.9 * 10e-6 + truth["t_up"]
-    rows = []
-    for k in range(int(round(END / step)) + 1):
-        t      = k * step
-        ramp   = supply * min(t / 10e-6, 1)
-        up     = supply if t >= t_up else 0.0
+    settling at tau_up on the first code, then at tau_cal on each next one."""
+    levels = [vref_of(temp, code, truth, weights, supply)[0] for code in codes]
+    vbe    = vref_of(temp, codes[0], truth, weights, supply)[1]
+    t_up   = 0.9 * 10e-6 + truth["t_up"]
+    rows   = []
+    for k in range(int(round(ENDS[-1] / step)) + 1):
+        t    = k * step
+        ramp = supply * min(t / 10e-6, 1)
+        up   = supply if t >= t_up else 0.0
         if t < t_up:
             vref = 0.0
-        elif t <= SPLIT:
-            vref = vref_a * (1 - math.exp(-(t - t_up) / truth["tau_up"]))
+        elif t <= ENDS[0]:
+            vref = levels[0] * (1 - math.exp(-(t - t_up) / truth["tau_up"]))
         else:
-            vref = vref_a + (vref_b - vref_a) * (1 - math.exp(-(t - SPLIT) / truth["tau_cal"]))
-        if unsettled and t > SPLIT - 30e-6:
-            vref *= 1 + 1e-3 * (t - (SPLIT - 30e-6)) / 30e-6
-        xt, pg, sg = (0.20, 0.63, 0.33) if t <= SPLIT else (0.22, 0.65, 0.35)
+            n    = 1 if t <= ENDS[1] else 2
+            vref = levels[n - 1] + (levels[n] - levels[n - 1]) \
+                * (1 - math.exp(-(t - ENDS[n - 1]) / truth["tau_cal"]))
+        if unsettled and ENDS[0] - 30e-6 < t <= ENDS[0]:
+            vref *= 1 + 1e-3 * (t - (ENDS[0] - 30e-6)) / 30e-6
+        xt, pg, sg = (0.20, 0.63, 0.33) if t <= ENDS[0] else (0.21, 0.64, 0.34)
         rows.append([t, vref, ramp, up, vbe, xt, pg, sg])
     return write_table(name, ["time", "v(vref)", "v(vdd)", "v(up)", "v(xw.x)", "v(xw.xt)",
                               "v(xw.pg)", "v(xw.sg)"], rows)
@@ -108,8 +112,8 @@ def fit_set(prefix, truth=TRUTH, weights=NOMINAL_WEIGHTS, line_truth=None, unset
     line  = core_run(prefix + "_line.txt", 27.0, line_truth or truth, weights, supply=LINE_VDD)
     op1, gm = op1_tables(prefix, truth, weights)
     return ["--core"] + cores + ["--line", line, "--op1", op1, "--gm", gm,
-                                 "--code-a", "16", "--code-b", "48",
-                                 "--split", "300e-6", "--end", "450e-6", "--vdd", "1.2",
+                                 "--codes", "20", "32", "44",
+                                 "--ends", "300e-6", "450e-6", "600e-6", "--vdd", "1.2",
                                  "--line-vdd", "1.32", "--corner-temp", "27",
                                  "--params", os.path.join(WORK, prefix + "_params.txt")]
 
@@ -183,11 +187,20 @@ def fit_gives_the_parameters_back():
     run.near("t_up_us", 16.8, 0.3).near("tau_up_us", 8.9, 0.1).near("tau_cal_us", 10.0, 0.1)
     run.near("line_mv_per_v", 0.98, 1e-3)
     values = params_of(arguments[-1])
-    for name in ("vbe0", "vg0", "eta", "r1", "v_sys", "v_sys2", "g0", "g1", "g2", "v_lsb",
-                 "gm1", "v_cal", "k_line"):
+    for name in ("vbe0", "vg0", "eta", "r1", "v_sys", "v_sys2", "g0", "g1", "g2", "h0",
+                 "h1", "h2", "v_lsb", "gm1", "v_cal", "k_line"):
         close(values, name, TRUTH[name], 1e-4)
     for k in range(6):
         close(values, "w%d" % k, NOMINAL_WEIGHTS[k], 1e-9)
+
+
+@case
+def fit_codes_too_close_fail():
+    # the MSB with the units of bit 4 makes codes 16 and 32 one offset
+    weights = [1.0, 2.0, 4.0, 8.0, 16.0, 16.0]
+    arguments = fit_set("close", weights=weights)
+    arguments[arguments.index("--codes") + 1:arguments.index("--codes") + 4] = ["16", "32", "48"]
+    Run(["fit"] + arguments).fails("within half an LSB")
 
 
 @case
@@ -265,9 +278,9 @@ def fit_missing_table_fails():
 # point
 # ------------------------------------------------------------------------------
 @case
-def point_midway_between_two_segments():
+def point_at_the_end_of_a_segment():
     path = core_run("point_core.txt", 27.0, TRUTH, NOMINAL_WEIGHTS)
-    Run(["point", path, "--at", "300e-6", "--and", "450e-6"]).passes() \
+    Run(["point", path, "--at", "450e-6"]).passes() \
         .near("xt", 0.21, 1e-9).near("pg", 0.64, 1e-9).near("sg", 0.34, 1e-9)
     Run(["point", path, "--at", "300e-6"]).passes().near("pg", 0.63, 1e-9)
 

@@ -53,6 +53,14 @@ else
   bad "tests/test_flow_parse.py" "$(tail -n 1 build/tests/test_flow_parse.log)"
 fi
 
+# ---- the datasheet's table generator ----
+if /usr/bin/python3 tests/test_datasheet_tables.py > build/tests/test_datasheet_tables.log 2>&1; then
+  ok "tests/test_datasheet_tables.py: $(tail -n 1 build/tests/test_datasheet_tables.log)"
+else
+  grep -E '^FAIL' build/tests/test_datasheet_tables.log
+  bad "tests/test_datasheet_tables.py" "$(tail -n 1 build/tests/test_datasheet_tables.log)"
+fi
+
 # ---- own layout rules: their test, then the drawn blocks ----
 if make layout-rules PYTHON_EXE="$PYTHON_EXE" > build/tests/layout_rules.log 2>&1; then
   ok "make layout-rules"

@@ -12,6 +12,7 @@
 #   make layout-rules              own LU.b and wide-metal checks: their test, then the blocks
 #   make core-signoff              signoff run signoff/core.toml (drawn blocks, one row each)
 #   make flow                      the SAR logic through the stock OpenROAD flow, build/flow
+#   make datasheet                 doc/datasheet.md's tables and doc/*.png from a signoff run (SPEC_DIR, RUN_NAME)
 SHELL   := /bin/bash
 CONFIG  := signoff/wetgap.toml
 BENCHES := $(shell awk '/^\[\[/{b=($$0=="[[bench]]")} b && /^name *=/{gsub(/[" ]/,"",$$0); sub(/name=/,"",$$0); print}' $(CONFIG))
@@ -20,7 +21,7 @@ BENCH   ?=
 CORNER  ?= tt
 PY      ?= /usr/bin/python3
 
-.PHONY: all demo test sim study study-mm crossings cosim deps clean layout extract layout-rules core-signoff flow
+.PHONY: all demo test sim study study-mm crossings cosim deps clean layout extract layout-rules core-signoff flow datasheet
 
 all: cosim
 
@@ -93,6 +94,20 @@ core-signoff: layout
 # routed SAR logic, its violations and slow/fast slacks (flow/run.sh)
 flow:
 	bash flow/run.sh build/flow
+
+# ---- datasheet ----
+# RUN_NAME names the run in the datasheet. AWAITING: rows whose benches had no
+# figure in that run; they read "(next CI run)". TRIM_LSB_UV: one trim LSB at
+# op1's input (model bench at tt), which turns the SAR codes' spread into op1's.
+SPEC_DIR    ?= build/signoff/wetgap/spec
+RUN_NAME    ?= the signoff run in $(SPEC_DIR)
+AWAITING    ?= model_match trim_dnl sar_bench reset_x flow_route flow_setup flow_hold
+TRIM_LSB_UV ?= 107
+
+datasheet: deps
+	$(PY) doc/datasheet_tables.py $(SPEC_DIR) --run "$(RUN_NAME)" --trim-lsb-uv $(TRIM_LSB_UV) \
+	  $(foreach row,$(AWAITING),--awaiting $(row))
+	$(PY) doc/plot_datasheet.py $(SPEC_DIR) doc
 
 clean:
 	rm -rf build

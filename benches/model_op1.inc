@@ -1,17 +1,19 @@
 * ==============================================================================
-* model_op1.inc -- op1 at a held PG, every trim code
+* model_op1.inc -- op1 as the comparator sees it, every trim code
 * ==============================================================================
-* op1 alone, CAL low, both inputs at XT, PG held by Vpg at the top's working
-* point (code 32, the corner's temperature; benches/model.sh puts in XT_V, PG_V,
-* SG_V and VDD_V). i(vpg) is what op1 drives into PG: in CAL the same current moves
-* O2 against PG, so its sign is the comparator's decision. Then +-0.25 mV
-* between the inputs at code 32 gives the transconductance.
-* Table: model_op1.txt (code, i_src), model_op1_gm.txt.
+* op1 alone at the top's working point at code 32 and the corner's temperature
+* (benches/model.sh puts in XT_V, PG_V, SG_V and VDD_V): PG held by Vpg, and in
+* CAL, O2 held at PG by Vo2 on op1's inner net. i(vo2) is what op1 drives into
+* O2 where the comparator decides, so its sign at each code is the decision.
+* The current that op1's own PG-side gates draw is not in it: taken from PG in
+* place of O2, those gates' leakage put the threshold 0.25 LSB low at ff_hot.
+* Then, CAL low, +-0.25 mV between the inputs at code 32 gives the
+* transconductance. Tables: model_op1.txt (code, i_src), model_op1_gm.txt.
 
 .include ip/op1.sp
 Vdd   VDD    0    {vdd}
-Vcal  CAL    0    0
-Vcr   CMPRST 0    {vdd}
+Vcal  CAL    0    VDD_V
+Vcr   CMPRST 0    0
 Vt5   T5     0    0
 Vt4   T4     0    0
 Vt3   T3     0    0
@@ -24,6 +26,7 @@ Vxt   XT     0    XT_V
 Vd    YT     XT   0
 Xop1  VDD 0 YT XT PG SG CAL CMPRST T5 T4 T3 T2 T1 T0 CMP op1
 Ccmp  CMP    0    5f
+Vo2   xop1.o2 0   PG_V
 .options klu
 
 .control
@@ -43,13 +46,15 @@ foreach trial 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 2
     end
   end
   op
-  let {$sweep}.i_src[$trial] = i(vpg)
+  let {$sweep}.i_src[$trial] = i(vo2)
   let {$sweep}.code[$trial] = $trial
   setplot $sweep
 end
 wrdata model_op1.txt code i_src
 
-* ---- transconductance at code 32
+* ---- transconductance at code 32, CAL low
+alter vcal dc = 0
+alter vcr dc = VDD_V
 setplot new
 set gm_plot = $curplot
 let dv = vector(2)
@@ -62,11 +67,11 @@ alter vt1 dc = 0
 alter vt0 dc = 0
 alter vd dc = -0.25m
 op
-let {$gm_plot}.i_gm[0] = i(vpg)
+let {$gm_plot}.i_gm[0] = i(vo2)
 let {$gm_plot}.dv[0] = -0.25m
 alter vd dc = 0.25m
 op
-let {$gm_plot}.i_gm[1] = i(vpg)
+let {$gm_plot}.i_gm[1] = i(vo2)
 let {$gm_plot}.dv[1] = 0.25m
 setplot $gm_plot
 wrdata model_op1_gm.txt dv i_gm

@@ -359,3 +359,54 @@ other two stopped on 'timestep too small' about 20 us into a temperature run's r
 (trapezoidal integration; in the run before, four of ten stopped in the 75 to 125 C
 runs). Both stay listed; the drift has had no
 attempt of its own in this release beyond the PTAT tail of DR6.
+
+## 6. Design failures of the third release
+
+44. **The top has a false DC solution.** An operating point of the whole top at a
+    fixed code (Newton, with PG, SG and VREF nodesets from the tran bench) converged
+    to VREF 0.51 V at 27 C with Y above the supply, and a temperature sweep from it
+    ran through 0.40 to 1.05 V; the core with an ideal op1 in its place converged
+    to a state with PG at VDD. The model bench's block runs of the top are
+    therefore transients from rest at fixed codes, as the DC benches' working
+    points are; op1 alone at a held PG converges at DC in under a second, so its
+    runs are operating points (scratch runs).
+45. **'timestep too small' in the model bench.** On the tran bench's netlist
+    (trapezoidal, reltol 1e-4) the calibrated circuit's run from rest at 125 C
+    stopped at 27.5 us on the Q array's unit x0 (tt); on the DC benches' netlist
+    (trapezoidal, reltol 1e-5) the run at code 16 and -40 C stopped at 18.3 us on
+    the start-up's QS1. The second case, rerun alone to 120 us: trapezoidal at
+    1e-5 stopped again; Gear at 1e-5 and 1e-4, trapezoidal at 1e-4, and
+    trapezoidal at 1e-5 with gmin 1e-13 or abstol 1e-13 all ran. The model bench
+    runs the DC benches' netlist with Gear at reltol 1e-5. R3-9 itself stays open.
+46. **The core's equations left 1.6 mV.** With RF/R2 and the PTAT gain fitted by
+    least squares to VREF and V(X) at -40, 27 and 125 C, the model missed the
+    runs by -0.9, +1.6 and -0.6 mV at tt: the ideal equations do not carry the
+    subtraction mirror's ratio or op2's offset over temperature, and an exact
+    three-parameter fit of RF/R2, the PTAT gain and an offset is ill-conditioned
+    (RF/R2 came out at 0.06). RF/R2 is now the drawn ratio, and the PTAT gain and a
+    v_sys(T) of second order go through the three runs.
+47. **VREF is second order in the trim code.** With codes 16 and 48 at each
+    temperature, code 32 predicted by a straight line lay 2.2 to 3.6 mV under the
+    calibrated circuit at code 32 (tt and ss_cold): VREF fell 32.5 mV from code 16
+    to 32 and 37.0 mV from 32 to 48 at tt, 27 C. op1's tail follows the bipolar
+    current, so the trim's step at op1's input grows as VREF falls. The block runs
+    now take three codes (20, 32, 44) a temperature and the model carries a term
+    in the square of op1's offset.
+48. **The model's SAR one code low at ff_hot.** op1's block run put the
+    comparator's threshold at code 31.94 where the calibrated circuit kept code 32.
+    Two causes. The run sat at the mean of two codes' working points, which, with
+    VREF second order in the code, is not code 32's own; and it took op1's current
+    from PG with CAL low, which adds the gate current of op1's own PG-side devices
+    (MPF, MPVC, MPR: about 650 um2 of gate, 2.9 nA at ff_hot, a quarter of an LSB)
+    that the comparator in CAL never sees. op1 now runs at code 32's working point,
+    in CAL, with O2 held at PG by a source on its inner net: the current into that
+    source is what moves O2 against PG in calibration (model bench, ff_hot: -2.19 nA
+    at code 32, CMP high, as in the circuit's search).
+49. **Codes that a slip makes equal.** With the trim_msb_16 fault the MSB has the
+    units of bit 4, so codes 16 and 32 give op1 one and the same offset, and the
+    fit had no gain; the bench then gave no figure at all, not the DNL that the
+    fault must fail. Codes 20, 32 and 44 stay apart under that slip.
+50. **The bare SAR block fails the kit's density rules.** The kit's minimal KLayout
+    deck reported its 14 density rules on the flow's GDS, which holds no fill; the
+    flow bench runs the deck without density rules, since density belongs to the
+    layout that holds the block.

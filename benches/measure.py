@@ -951,17 +951,22 @@ KINDS = {"boxtc": kind_boxtc, "line": kind_line, "tian": kind_tian,
          "agree": kind_agree, "startup": kind_startup, "final": kind_final}
 
 
-def main(arguments):
-    if not arguments or arguments[0] not in KINDS:
-        print("measure: usage: measure.py {%s} ARGS... (see the file's head)"
-              % "|".join(KINDS), file=sys.stderr)
+def run(kinds, arguments, program):
+    """One kind's figures from the command line: its exit status."""
+    if not arguments or arguments[0] not in kinds:
+        print("%s: usage: %s.py {%s} ARGS... (see the file's head)"
+              % (program, program, "|".join(kinds)), file=sys.stderr)
         return USAGE_EXIT
     report = Report(arguments[0])
     try:
-        KINDS[arguments[0]](arguments[1:], report)
+        kinds[arguments[0]](arguments[1:], report)
     except Failure as failure:
         report.fail_later(str(failure))
     return report.finish()
+
+
+def main(arguments):
+    return run(KINDS, arguments, "measure")
 
 
 if __name__ == "__main__":

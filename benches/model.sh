@@ -30,25 +30,9 @@ end=600u
 line_vdd=$(awk -v v="$vdd" 'BEGIN { print (v < 1.26) ? v + 0.06 : v - 0.06 }')
 
 # ---- ngspice set-up ----
-osdi=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi
-cat > "$run/.spiceinit" <<EOI
-set num_threads=1
-set ng_nomodcheck
-set norefvalue
-osdi $osdi/mosvar.osdi
-osdi $osdi/psp103.osdi
-osdi $osdi/psp103_nqs.osdi
-osdi $osdi/r3_cmc.osdi
-setcs sourcepath = ( \$sourcepath '$root' )
-EOI
-
-deck() {  # deck TITLE FILE...: the title, header, leaf cells, then the files
-  echo "$1"; shift
-  echo ".include $SIGNOFF_HEADER"
-  echo ".include $SIGNOFF_NETLIST"
-  for file in "$@"; do cat "$root/$file"; done
-  echo ".end"
-}
+bench=model.sh
+. benches/ngspice.sh
+write_spiceinit
 
 # the top and its sources as in the DC benches (benches/dut.inc), Gear: with
 # trapezoidal integration the run from rest at code 16 and -40 C stopped on
@@ -58,27 +42,11 @@ top_deck() {  # top_deck TITLE FILE...
   deck "$title" benches/dut.inc "$@" | sed 's/^\.end$/.options method=gear reltol=1e-5 klu\n.end/'
 }
 
-run_deck() {  # run_deck NAME SECONDS: ngspice on NAME.sp, then its log checked
-  local start=$SECONDS
-  (cd "$run" && timeout "$2" ngspice -b "$1.sp" > "$1.log" 2>&1)
-  local code=$?
-  echo "${1}_wall_s = $((SECONDS - start))"
-  if [ $code -ne 0 ]; then
-    echo "model.sh: $1.sp exited with $code (see $run/$1.log)" >&2
-    tail -n 5 "$run/$1.log" >&2
-    return 1
-  fi
-  if grep -n -i -E '^error|timestep too small|simulation\(s\) aborted' "$run/$1.log" >&2; then
-    echo "model.sh: $1.sp logged an error (see $run/$1.log)" >&2
-    return 1
-  fi
-}
-
 fit() {
   /usr/bin/python3 benches/model_fit.py "$@"
 }
 
-# ---- block runs: the top at two codes ----
+# ---- block runs: the top at three codes ----
 alters() {  # alters CODE: the bit sources' levels of a code
   for bit in 5 4 3 2 1 0; do
     echo "  alter vt$bit dc = $(( ($1 >> bit) & 1 ))*$vdd"

@@ -19,8 +19,8 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import (Failure, Report, Table, check_ascending, fmt, interpolate,  # noqa: E402
-                     mean, number, parse_options, REQUIRED)
+from measure import (Failure, Table, check_ascending, fmt, interpolate,  # noqa: E402
+                     mean, number, parse_options, run, REQUIRED)
 
 K_OVER_Q     = 8.617333e-5
 T0           = 300.15
@@ -333,16 +333,7 @@ KINDS = {"point": kind_point, "fit": kind_fit, "compare": kind_compare}
 
 
 def main(arguments):
-    if not arguments or arguments[0] not in KINDS:
-        print("model_fit: usage: model_fit.py {%s} ARGS... (see the file's head)"
-              % "|".join(KINDS), file=sys.stderr)
-        return 2
-    report = Report(arguments[0])
-    try:
-        KINDS[arguments[0]](arguments[1:], report)
-    except Failure as failure:
-        report.fail_later(str(failure))
-    return report.finish()
+    return run(KINDS, arguments, "model_fit")
 
 
 if __name__ == "__main__":

@@ -30,27 +30,14 @@ stop=300u
 [ -r "$vvp" ] || { echo "tran.sh: $vvp missing (make cosim)" >&2; exit 2; }
 
 # ---- decks ----
-osdi=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi
-cat > "$run/.spiceinit" <<EOI
-set num_threads=1
-set ng_nomodcheck
-set norefvalue
-osdi $osdi/mosvar.osdi
-osdi $osdi/psp103.osdi
-osdi $osdi/psp103_nqs.osdi
-osdi $osdi/r3_cmc.osdi
-setcs sourcepath = ( \$sourcepath '$root' )
-EOI
-
-deck() {  # deck TITLE FILE...: the title, header, leaf cells, then the files
-  echo "$1"; shift
-  echo ".include $SIGNOFF_HEADER"
-  echo ".include $SIGNOFF_NETLIST"
-  for file in "$@"; do sed "s#VVP_PATH#$vvp#; s#STOP_TIME#$stop#g" "$root/$file"; done
-  echo ".end"
+bench=tran.sh
+. benches/ngspice.sh
+write_spiceinit
+paths() {  # the vvp's path and the run's length in place of their markers
+  sed "s#VVP_PATH#$vvp#; s#STOP_TIME#$stop#g"
 }
 deck "Wetgap tran: start-up and calibration with the SAR" \
-  benches/tran.inc benches/tran_sar.inc benches/tran.ctl > "$run/tran_run.sp"
+  benches/tran.inc benches/tran_sar.inc benches/tran.ctl | paths > "$run/tran_run.sp"
 if [ "$mode" = offset ]; then
   # op1 with a source in series with the pair's inverting gate (INN side)
   sed 's/^XP \(DA DB GA\) INN \(S op1_pair\)$/XP \1 INNV \2\nVos INN INNV dc {vos}/' \
@@ -59,7 +46,7 @@ if [ "$mode" = offset ]; then
     || { echo "tran.sh: ip/op1.sp has no line 'XP DA DB GA INN S op1_pair'" >&2; exit 2; }
   for sign in pos neg; do
     deck "Wetgap tran: op1's offset forced, $sign" \
-      benches/tran_open.inc benches/tran_sar.inc benches/tran.ctl \
+      benches/tran_open.inc benches/tran_sar.inc benches/tran.ctl | paths \
       | sed "s#OP1_COPY#$run/op1_offset.sp#; s#OFFSET_SIGN#$([ $sign = pos ] && echo 1 || echo -1)#" \
       | sed "s#tran_wave.txt#tran_wave_$sign.txt#" > "$run/tran_$sign.sp"
   done
@@ -68,22 +55,6 @@ deck "Wetgap tran: DC trim search on the same circuit" \
   benches/tran.inc benches/tran_dc.inc benches/calib.ctl > "$run/dc_run.sp"
 
 # ---- runs ----
-run_deck() {  # run_deck NAME SECONDS: ngspice on NAME.sp, then its log checked
-  local start=$SECONDS
-  (cd "$run" && timeout "$2" ngspice -b "$1.sp" > "$1.log" 2>&1)
-  local code=$?
-  echo "${1}_wall_s = $((SECONDS - start))"
-  if [ $code -ne 0 ]; then
-    echo "tran.sh: $1.sp exited with $code (see $run/$1.log)" >&2
-    tail -n 5 "$run/$1.log" >&2
-    return 1
-  fi
-  if grep -n -i -E '^error|timestep too small|simulation\(s\) aborted' "$run/$1.log" >&2; then
-    echo "tran.sh: $1.sp logged an error (see $run/$1.log)" >&2
-    return 1
-  fi
-}
-
 # A deck that stops on 'timestep too small' runs once more with the other
 # integration method (Gear and trapezoidal stop at different points on this
 # circuit, design notes); its figures then come from that second, complete run.

@@ -37,29 +37,17 @@ for cfg in signoff/*.toml; do
   esac
 done
 
-# ---- the benches' measurement module ----
-if /usr/bin/python3 tests/test_measure.py > build/tests/test_measure.log 2>&1; then
-  ok "tests/test_measure.py: $(tail -n 1 build/tests/test_measure.log)"
-else
-  grep -E '^FAIL' build/tests/test_measure.log
-  bad "tests/test_measure.py" "$(tail -n 1 build/tests/test_measure.log)"
-fi
-
-# ---- the flow bench's report reader ----
-if /usr/bin/python3 tests/test_flow_parse.py > build/tests/test_flow_parse.log 2>&1; then
-  ok "tests/test_flow_parse.py: $(tail -n 1 build/tests/test_flow_parse.log)"
-else
-  grep -E '^FAIL' build/tests/test_flow_parse.log
-  bad "tests/test_flow_parse.py" "$(tail -n 1 build/tests/test_flow_parse.log)"
-fi
-
-# ---- the datasheet's table generator ----
-if /usr/bin/python3 tests/test_datasheet_tables.py > build/tests/test_datasheet_tables.log 2>&1; then
-  ok "tests/test_datasheet_tables.py: $(tail -n 1 build/tests/test_datasheet_tables.log)"
-else
-  grep -E '^FAIL' build/tests/test_datasheet_tables.log
-  bad "tests/test_datasheet_tables.py" "$(tail -n 1 build/tests/test_datasheet_tables.log)"
-fi
+# ---- measurements: the benches' module, the model's fit, the flow's report
+# reader, the datasheet's table generator ----
+for test in tests/test_measure.py tests/test_model_fit.py tests/test_flow_parse.py \
+            tests/test_datasheet_tables.py; do
+  log=build/tests/$(basename "$test" .py).log
+  if /usr/bin/python3 "$test" > "$log" 2>&1; then
+    ok "$test: $(tail -n 1 "$log")"
+  else
+    grep -E '^FAIL' "$log"; bad "$test" "$(tail -n 1 "$log")"
+  fi
+done
 
 # ---- own layout rules: their test, then the drawn blocks ----
 if make layout-rules PYTHON_EXE="$PYTHON_EXE" > build/tests/layout_rules.log 2>&1; then

@@ -86,16 +86,25 @@ samples) and the corner runs of the DC benches.
 
 Also `make sim BENCH=tc CORNER=tt` (one bench at one corner), `make study` and
 `make study-mm` (the study runs behind the sizes), `make crossings` (the ranges'
-crossing corners); their results are in the design notes.
+crossing corners); their results are in the design notes. `make sar-tb` and
+`make reset-tb` run the SAR logic's own benches in Icarus, `make flow` takes the
+logic through the kit's stock OpenROAD flow (about a minute on two threads, in
+`build/flow`), `make model-records` runs the long records through the real-number
+model (`doc/model-records.md`), and `make datasheet` rebuilds the datasheet's tables
+and plots from a signoff run.
 
 The project needs the sign-off command `signoff` on the machine, besides ngspice 45
-with its d_cosim and Icarus, Yosys and the IHP SG13G2 kit under `$PDK_ROOT`. Only
+with its d_cosim, Icarus 13, Yosys, OpenROAD with the ORFS flow under `$FLOW_HOME`,
+KLayout and the IHP SG13G2 kit under `$PDK_ROOT`. Only
 `SIGNOFF PASS` on the last line of `signoff run` is signed off; `SIGNOFF OPEN` means
 every failing item is listed, with its reason, in `signoff/pending`.
 
 ## 3. Layout of the repository
 
-`ip/` SPICE blocks · `rtl/` SystemVerilog · `benches/` ngspice decks · `tb/` logic
-build and smoke bench · `layout/` the core's drawing script and rule script ·
-`signoff/` configurations and `pending` · `doc/` design notes, review table, plots ·
-`tests/` test runner, measurement tests, cases, fault patches · `Makefile` · `.ci/run`.
+`ip/` SPICE blocks · `rtl/` SystemVerilog · `model/` the real-number model, its
+harness and records · `benches/` ngspice decks and command benches · `tb/` the SAR
+logic's benches and the d_cosim build · `flow/` the logic's OpenROAD flow,
+constraints and report reader · `layout/` the core's drawing script and rule script ·
+`signoff/` configurations and `pending` · `doc/` datasheet, design notes, review
+table, plots · `tests/` test runner, measurement tests, cases, fault patches ·
+`Makefile` · `.ci/run`.

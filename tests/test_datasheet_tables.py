@@ -21,13 +21,8 @@ WORK    = os.path.join(ROOT, "build", "datasheet-tests")
 RUN     = "the test run"
 LSB_UV  = "100"
 
-CASE_LIST = []
-
-
-def case(function):
-    CASE_LIST.append(function)
-    return function
-
+sys.path.insert(0, os.path.join(ROOT, "tests"))
+from harness import case, run_cases  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Harness
@@ -376,23 +371,7 @@ def stray_folder_fails():
 
 
 def main():
-    shutil.rmtree(WORK, ignore_errors=True)
-    os.makedirs(WORK)
-    passed = failed = 0
-    for function in CASE_LIST:
-        try:
-            function()
-        except AssertionError as error:
-            failed += 1
-            print("FAIL  %s -- %s" % (function.__name__, error), flush=True)
-        except Exception as error:    # a crash is a failure
-            failed += 1
-            print("FAIL  %s -- %s: %s" % (function.__name__, type(error).__name__, error), flush=True)
-        else:
-            passed += 1
-            print("PASS  %s" % function.__name__, flush=True)
-    print("%d passed, %d failed" % (passed, failed))
-    return 1 if failed else 0
+    return run_cases(WORK, fresh=True)
 
 
 if __name__ == "__main__":

@@ -11,7 +11,6 @@ runs figures.py as the bench does; prints one line a case and
 `N passed, N failed`; exits non-zero on any failure.
 """
 import os
-import shutil
 import subprocess
 import sys
 
@@ -24,12 +23,8 @@ WORK    = os.path.join(ROOT, "build", "flow-parse-tests")
 SLOW_SETUP, SLOW_HOLD = 19.6349, 0.3812
 FAST_SETUP, FAST_HOLD = 19.8526, 0.1294
 
-CASE_LIST = []
-
-
-def case(function):
-    CASE_LIST.append(function)
-    return function
+sys.path.insert(0, os.path.join(ROOT, "tests"))
+from harness import Outcome, case, run_cases  # noqa: E402
 
 
 def cases(name):
@@ -49,8 +44,8 @@ def text_of(name):
         return handle.read()
 
 
-class Run:
-    """One figures.py run: exit status, figures, stderr."""
+class Run(Outcome):
+    """One figures.py run."""
 
     def __init__(self, route_log="route_clean.log", route_drc="route_drc_empty.rpt",
                  klayout="drc_clean.lyrdb", sta=("sta_slow.rpt", "sta_fast.rpt")):
@@ -60,17 +55,7 @@ class Run:
                      "--klayout-drc", where(klayout)]
         for report in sta:
             arguments += ["--sta", where(report)]
-        done = subprocess.run([sys.executable, FIGURES] + arguments,
-                              capture_output=True, text=True, timeout=60)
-        self.status = done.returncode
-        self.stdout = done.stdout
-        self.stderr = done.stderr.strip()
-        self.figures = {}
-        for line in done.stdout.splitlines():
-            name, equals, value = line.partition(" = ")
-            if not equals:
-                raise AssertionError("unparsed output line '%s'" % line)
-            self.figures[name] = float(value)
+        super().__init__([sys.executable, FIGURES] + arguments, timeout=60)
 
     def passes(self):
         if self.status != 0:
@@ -276,23 +261,7 @@ def garbled_klayout_report_fails():
 
 
 def main():
-    shutil.rmtree(WORK, ignore_errors=True)
-    os.makedirs(WORK)
-    passed = failed = 0
-    for function in CASE_LIST:
-        try:
-            function()
-        except AssertionError as error:
-            failed += 1
-            print("FAIL  %s -- %s" % (function.__name__, error), flush=True)
-        except Exception as error:    # a crash is a failure
-            failed += 1
-            print("FAIL  %s -- %s: %s" % (function.__name__, type(error).__name__, error), flush=True)
-        else:
-            passed += 1
-            print("PASS  %s" % function.__name__, flush=True)
-    print("%d passed, %d failed" % (passed, failed))
-    return 1 if failed else 0
+    return run_cases(WORK, fresh=True)
 
 
 if __name__ == "__main__":

@@ -22,60 +22,18 @@ WORK    = os.path.join(ROOT, "build", "measure-tests")
 SPICE   = os.path.join(WORK, "ngspice")
 
 sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, os.path.join(ROOT, "tests"))
 import measure  # noqa: E402
+from harness import Outcome, case, run_cases  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Harness
 # ------------------------------------------------------------------------------
-CASE_LIST = []
-
-
-def case(function):
-    CASE_LIST.append(function)
-    return function
-
-
-class Run:
-    """One measure.py run: exit status, figures, stderr."""
+class Run(Outcome):
+    """One measure.py run."""
 
     def __init__(self, arguments):
-        done = subprocess.run([sys.executable, MEASURE] + arguments,
-                              capture_output=True, text=True, timeout=120)
-        self.status  = done.returncode
-        self.stdout  = done.stdout
-        self.stderr  = done.stderr.strip()
-        self.figures = {}
-        for line in done.stdout.splitlines():
-            name, equals, value = line.partition(" = ")
-            if not equals:
-                raise AssertionError("unparsed output line '%s'" % line)
-            self.figures[name] = float(value)
-
-    def passes(self):
-        if self.status != 0:
-            raise AssertionError("exit %d: %s" % (self.status, self.stderr))
-        return self
-
-    def fails(self, reason=None):
-        if self.status == 0:
-            raise AssertionError("exit 0, a failure expected (stdout: %s)"
-                                 % self.stdout.strip().replace("\n", "; "))
-        if not self.stderr or len(self.stderr.splitlines()[-1]) == 0:
-            raise AssertionError("no reason on stderr")
-        if reason and reason not in self.stderr:
-            raise AssertionError("stderr lacks '%s': %s" % (reason, self.stderr))
-        return self
-
-    def near(self, name, expected, tolerance):
-        if name not in self.figures:
-            raise AssertionError("no figure %s (stdout: %s; stderr: %s)"
-                                 % (name, self.stdout.strip().replace("\n", "; "),
-                                    self.stderr))
-        got = self.figures[name]
-        if not abs(got - expected) <= tolerance:
-            raise AssertionError("%s = %.9g, expected %.9g +- %.3g"
-                                 % (name, got, expected, tolerance))
-        return self
+        super().__init__([sys.executable, MEASURE] + arguments)
 
     def absent(self, name):
         if name in self.figures:
@@ -1291,23 +1249,7 @@ def ngspice_tian_runs_swapped_differ():
 # Main
 # ------------------------------------------------------------------------------
 def main():
-    os.makedirs(WORK, exist_ok=True)
-    passed = failed = 0
-    for function in CASE_LIST:
-        try:
-            function()
-        except AssertionError as error:
-            failed += 1
-            print("FAIL  %s -- %s" % (function.__name__, error), flush=True)
-        except Exception as error:    # a crash is a failure
-            failed += 1
-            print("FAIL  %s -- %s: %s" % (function.__name__, type(error).__name__, error),
-                  flush=True)
-        else:
-            passed += 1
-            print("PASS  %s" % function.__name__, flush=True)
-    print("%d passed, %d failed" % (passed, failed))
-    return 1 if failed else 0
+    return run_cases(WORK)
 
 
 if __name__ == "__main__":

@@ -20,8 +20,8 @@ Runs named in the table:
   schematic netlists, one bench and one corner a run, 2026-12-25.
 - *CI run*: ``signoff run signoff/wetgap.toml`` inside ``.ci/run`` on a clean clone
   (extracted leaves where drawn), 2026-12-25; its table is the README's.
-- *crossings*: ``make crossings`` (``benches/study/crossings.toml``), 2026-12-25, on
-  the design before its last three changes (design notes 40 to 43), not rerun since.
+- *crossings*: ``make crossings`` (``benches/study/crossings.toml``) on the final
+  design, 2026-12-26 (design notes 51).
 
 2. Review table
 ---------------
@@ -138,8 +138,8 @@ figure), *open* (listed in ``signoff/pending``) or *wrong* (the figure that show
      - The pull-down fades to off as the sensed current reaches its threshold (a
        sixth of the working sense); the startup bench built.
      - startup bench: 0 / 0 / 0 stuck cases of 8 at tt, ss_cold, ff_hot; loop
-       bench at the found code. Fixed. Crossings (older design): 2 of 8 cases at
-       ff, 125 C, 1.08 V still 0.06 % from the working point at 200 us (listed).
+       bench at the found code. Fixed. Crossings (final design): 0 stuck cases of 8
+       at each of the three crossing corners.
    * - R3-3
      - trim range and centring unproven; one LSB 2.67 mV
      - critical

@@ -410,3 +410,15 @@ attempt of its own in this release beyond the PTAT tail of DR6.
     deck reported its 14 density rules on the flow's GDS, which holds no fill; the
     flow bench runs the deck without density rules, since density belongs to the
     layout that holds the block.
+51. **Crossing corners on the final design.** `make crossings` (loop, startup and
+    tran benches at ff, 125 C, 1.08 V; ss, -40 C, 1.08 V with best-case passives;
+    ff, 125 C with worst-case passives; schematic, 2026-12-26; the tran runs of the
+    first two corners repeated alone, after the first ones were cut short by an
+    edit of benches/tran.sh while they ran). Every block works there and every
+    row of those benches is met: op1's margin 74.7 / 59.2 / 79.7 deg and op2's
+    54.3 / 50.8 / 55.2 deg; the startup bench's eight zero states reach the working
+    point in every case (stuck_cases 0, where the design of notes 40 to 43 left two
+    slow at the first corner); READY at 117.5 / 124.5 / 111.5 us, VREF 4.1 / 3.0 /
+    5.2 mV from 600 mV, the SAR's codes 32 / 31 / 31. At the last two corners the DC
+    search's first transient stopped on 'timestep too small' (R3-9) and its rerun
+    with Gear gave codes 31 and 32 (code_err 0 and 1).

@@ -12,6 +12,8 @@
 #   make layout-rules              own LU.b and wide-metal checks: their test, then the blocks
 #   make core-signoff              signoff run signoff/core.toml (drawn blocks, one row each)
 #   make flow                      the SAR logic through the stock OpenROAD flow, build/flow
+#   make model-records             the model's long records at the three corners, doc/model-records.md
+#   make model-records CORNER=tt   at one corner (PARAMS= names its parameter set)
 SHELL   := /bin/bash
 CONFIG  := signoff/wetgap.toml
 BENCHES := $(shell awk '/^\[\[/{b=($$0=="[[bench]]")} b && /^name *=/{gsub(/[" ]/,"",$$0); sub(/name=/,"",$$0); print}' $(CONFIG))
@@ -20,7 +22,7 @@ BENCH   ?=
 CORNER  ?= tt
 PY      ?= /usr/bin/python3
 
-.PHONY: all demo test sim study study-mm crossings cosim deps clean layout extract layout-rules core-signoff flow
+.PHONY: all demo test sim study study-mm crossings cosim deps clean layout extract layout-rules core-signoff flow model-records
 
 all: cosim
 
@@ -93,6 +95,23 @@ core-signoff: layout
 # routed SAR logic, its violations and slow/fast slacks (flow/run.sh)
 flow:
 	bash flow/run.sh build/flow
+
+# trim sweep, calibration over op1's offset, mismatch (model/records.sh); two
+# records at a time. A record that cannot run is written down, and fails.
+RECORDS        := mismatch offsets trim
+RECORD_CORNERS := $(if $(filter command line environment,$(origin CORNER)),$(CORNER),$(CORNERS))
+PARAMS         ?=
+
+model-records:
+	@for c in $(RECORD_CORNERS); do case " $(CORNERS) " in *" $$c "*) ;; \
+	  *) echo "make model-records: unknown corner '$$c'; corners: $(CORNERS)"; exit 2;; esac; done
+	@[ -z "$(PARAMS)" ] || [ "$(words $(RECORD_CORNERS))" = 1 ] \
+	  || { echo "make model-records: PARAMS is one corner's set; name the CORNER"; exit 2; }
+	@status=0; \
+	printf '%s\n' $(foreach r,$(RECORDS),$(foreach c,$(RECORD_CORNERS),"$(r) $(c)")) \
+	  | xargs -P 2 -L 1 sh -c 'bash model/records.sh --record "$$0" "$$1" $(PARAMS)' || status=1; \
+	$(PY) doc/write_records.py build/records doc/model-records.md || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -53,6 +53,14 @@ else
   bad "tests/test_flow_parse.py" "$(tail -n 1 build/tests/test_flow_parse.log)"
 fi
 
+# ---- the model records' figures, bench and document (make model-records) ----
+if /usr/bin/python3 tests/test_records.py > build/tests/test_records.log 2>&1; then
+  ok "tests/test_records.py: $(tail -n 1 build/tests/test_records.log)"
+else
+  grep -E '^FAIL' build/tests/test_records.log
+  bad "tests/test_records.py" "$(tail -n 1 build/tests/test_records.log)"
+fi
+
 # ---- own layout rules: their test, then the drawn blocks ----
 if make layout-rules PYTHON_EXE="$PYTHON_EXE" > build/tests/layout_rules.log 2>&1; then
   ok "make layout-rules"

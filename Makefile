@@ -7,11 +7,14 @@
 #   make study, make study-mm      the study runs behind the sizes (design notes)
 #   make crossings                 the ranges' crossing corners, outside CI (design notes)
 #   make cosim                     the SAR logic compiled for ngspice's d_cosim (Icarus)
+#   make sar-tb                    the SAR logic's self-checking bench around the model (Icarus)
+#   make reset-tb                  the SAR logic's outputs after reset from an unknown state (Icarus)
 #   make layout                    the core's leaf blocks, build/layout/{cell}.gds (KLayout)
 #   make extract                   npn_array's extraction with the schematic's selft=0
 #   make layout-rules              own LU.b and wide-metal checks: their test, then the blocks
 #   make core-signoff              signoff run signoff/core.toml (drawn blocks, one row each)
 #   make flow                      the SAR logic through the stock OpenROAD flow, build/flow
+#   make datasheet                 doc/datasheet.md's tables and doc/*.png from a signoff run (SPEC_DIR, RUN_NAME)
 #   make model-records             the model's long records at the three corners, doc/model-records.md
 #   make model-records CORNER=tt   at one corner (PARAMS= names its parameter set)
 SHELL   := /bin/bash
@@ -22,7 +25,7 @@ BENCH   ?=
 CORNER  ?= tt
 PY      ?= /usr/bin/python3
 
-.PHONY: all demo test sim study study-mm crossings cosim deps clean layout extract layout-rules core-signoff flow model-records
+.PHONY: all demo test sim study study-mm crossings cosim sar-tb reset-tb deps clean layout extract layout-rules core-signoff flow datasheet model-records
 
 all: cosim
 
@@ -30,6 +33,12 @@ build/cosim/wetgap_ctrl.vvp: rtl/wetgap_ctrl.sv rtl/wetgap_ctrl_cosim.v tb/build
 	bash tb/build_cosim.sh
 
 cosim: build/cosim/wetgap_ctrl.vvp
+
+sar-tb:
+	bash tb/run.sh sar
+
+reset-tb:
+	bash tb/run.sh reset
 
 # Debian packages the project uses beyond the machine's tools (plots)
 deps:
@@ -96,6 +105,21 @@ core-signoff: layout
 flow:
 	bash flow/run.sh build/flow
 
+# ---- datasheet ----
+# RUN_NAME names the run in the datasheet. AWAITING: rows whose benches had no
+# figure in that run; they read "(next CI run)". TRIM_LSB_UV: one trim LSB at
+# op1's input (model bench at tt), which turns the SAR codes' spread into op1's.
+SPEC_DIR    ?= build/signoff/wetgap/spec
+RUN_NAME    ?= the signoff run in $(SPEC_DIR)
+AWAITING    ?= model_match trim_dnl sar_bench reset_x flow_route flow_setup flow_hold
+TRIM_LSB_UV ?= 107
+
+datasheet: deps
+	$(PY) doc/datasheet_tables.py $(SPEC_DIR) --run "$(RUN_NAME)" --trim-lsb-uv $(TRIM_LSB_UV) \
+	  $(foreach row,$(AWAITING),--awaiting $(row))
+	$(PY) doc/plot_datasheet.py $(SPEC_DIR) doc
+
+# ---- model records ----
 # trim sweep, calibration over op1's offset, mismatch (model/records.sh); two
 # records at a time. A record that cannot run is written down, and fails.
 RECORDS        := mismatch offsets trim

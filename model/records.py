@@ -33,7 +33,7 @@ SIGMA_VOS    = 0.7e-3         # V, op1's offset sigma
 PARAMETER    = re.compile(r"^\+([a-z][a-z0-9_]*)=(\S+)$")
 TRIM_NAMES   = ("v_lsb", "v_cal", "w0", "w1", "w2", "w3", "w4", "w5")
 MODEL_NAMES  = ("vbe0", "vg0", "eta", "r2", "r1", "rf", "v_sys", "v_sys2", "vdd0", "k_line",
-                "g0", "g1", "g2", "gm1", "t_up", "tau_up", "tau_cal") + TRIM_NAMES
+                "g0", "g1", "g2", "h0", "h1", "h2", "gm1", "t_up", "tau_up", "tau_cal") + TRIM_NAMES
 
 class RecordReport(Report):
     """measure.py's report, its failure line named after this script."""

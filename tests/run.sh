@@ -53,6 +53,14 @@ else
   bad "tests/test_flow_parse.py" "$(tail -n 1 build/tests/test_flow_parse.log)"
 fi
 
+# ---- the datasheet's table generator ----
+if /usr/bin/python3 tests/test_datasheet_tables.py > build/tests/test_datasheet_tables.log 2>&1; then
+  ok "tests/test_datasheet_tables.py: $(tail -n 1 build/tests/test_datasheet_tables.log)"
+else
+  grep -E '^FAIL' build/tests/test_datasheet_tables.log
+  bad "tests/test_datasheet_tables.py" "$(tail -n 1 build/tests/test_datasheet_tables.log)"
+fi
+
 # ---- the model records' figures, bench and document (make model-records) ----
 if /usr/bin/python3 tests/test_records.py > build/tests/test_records.log 2>&1; then
   ok "tests/test_records.py: $(tail -n 1 build/tests/test_records.log)"
@@ -73,6 +81,17 @@ if yosys -q -l build/tests/yosys.log -p "read_slang rtl/wetgap_ctrl.sv; synth -t
   ok "rtl/wetgap_ctrl.sv synthesises"
 else
   bad "rtl/wetgap_ctrl.sv synthesises" "see build/tests/yosys.log"
+fi
+
+# ---- the SAR benches' reference: schedule, ideal code, unknown bits ----
+log=build/tests/sar_reference.log
+if iverilog -g2012 -Wall -Wno-timescale -o build/tests/sar_reference.vvp \
+     tb/sar_reference.sv tests/cases/sar_reference_case.sv > "$log" 2>&1 \
+   && vvp -n build/tests/sar_reference.vvp >> "$log" 2>&1 \
+   && grep -qE '^[0-9]+ passed, 0 failed$' "$log"; then
+  ok "tests/cases/sar_reference_case.sv: $(grep -E '^[0-9]+ passed' "$log")"
+else
+  grep -E '^FAIL' "$log"; bad "tests/cases/sar_reference_case.sv" "see $log"
 fi
 
 # ---- the co-simulated SAR against a stand-in comparator ----

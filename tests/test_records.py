@@ -317,8 +317,8 @@ def mismatch_missing_column_fails():
 # ------------------------------------------------------------------------------
 @case
 def params_checked():
-    Run(["params", TT, "--vdd", "1.2"]).passes().near("parameters", 25, 0) \
-        .near("v_lsb_uv", 106.795091, 1e-6)
+    Run(["params", TT, "--vdd", "1.2"]).passes().near("parameters", 28, 0) \
+        .near("v_lsb_uv", 106.559765, 1e-6)
     Run(["params", TT, "--vdd", "1.08"]).fails("fitted at 1.2 V")
     lines = open(TT).read().split()
     with open(work("params_short.txt"), "w") as handle:
@@ -383,8 +383,9 @@ def model_vref(p, temp, code, vdd):
     vbe = p["vg0"] - (p["vg0"] - p["vbe0"]) * kelvin / T0 - (p["eta"] - 1) * vt * math.log(kelvin / T0)
     trim = p["v_lsb"] * (sum(p["w%d" % k] for k in range(6) if code >> k & 1) - 32)
     gain = p["g0"] * (1 + p["g1"] * dt + p["g2"] * dt * dt)
+    bend = p["h0"] + p["h1"] * dt + p["h2"] * dt * dt
     return p["rf"] * (vbe / p["r2"] + vt * math.log(8) / (p["r1"] * 0.125)) + p["v_sys"] \
-        + p["v_sys2"] * dt * dt + gain * trim + p["k_line"] * (vdd - p["vdd0"])
+        + p["v_sys2"] * dt * dt + gain * trim + bend * trim * trim + p["k_line"] * (vdd - p["vdd0"])
 
 
 @case
@@ -410,7 +411,7 @@ def bench_trim_is_the_model_equation():
 
 @case
 def bench_offsets_ends_and_middle():
-    # -8, 0 and +8 sigma on the tt set (LSB 106.8 uV, v_cal -0.005 LSB): the
+    # -8, 0 and +8 sigma on the tt set (LSB 106.6 uV, v_cal -0.006 LSB): the
     # ends lie beyond the trim's 32 LSB, so codes 63 and 0; no offset, code 32
     done = vvp(["+record=offsets", "+steps=3", "+vdd=1.2", "+temp_c=27",
                 "+out=" + work("bench_offsets.csv")])

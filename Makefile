@@ -16,7 +16,7 @@
 #   make flow                      the SAR logic through the stock OpenROAD flow, build/flow
 #   make datasheet                 doc/datasheet.md's tables and doc/*.png from a signoff run (SPEC_DIR, RUN_NAME)
 #   make model-records             the model's long records at the three corners, doc/model-records.md
-#   make model-records CORNER=tt   at one corner (PARAMS= names its parameter set)
+#   make model-records CORNER=tt   at one corner; PARAMS= names a parameter set ({corner} for each corner's)
 SHELL   := /bin/bash
 CONFIG  := signoff/wetgap.toml
 BENCHES := $(shell awk '/^\[\[/{b=($$0=="[[bench]]")} b && /^name *=/{gsub(/[" ]/,"",$$0); sub(/name=/,"",$$0); print}' $(CONFIG))
@@ -129,8 +129,8 @@ PARAMS         ?=
 model-records:
 	@for c in $(RECORD_CORNERS); do case " $(CORNERS) " in *" $$c "*) ;; \
 	  *) echo "make model-records: unknown corner '$$c'; corners: $(CORNERS)"; exit 2;; esac; done
-	@[ -z "$(PARAMS)" ] || [ "$(words $(RECORD_CORNERS))" = 1 ] \
-	  || { echo "make model-records: PARAMS is one corner's set; name the CORNER"; exit 2; }
+	@[ -z "$(PARAMS)" ] || [ "$(words $(RECORD_CORNERS))" = 1 ] || [[ "$(PARAMS)" == *"{corner}"* ]] \
+	  || { echo "make model-records: PARAMS is one corner's set: name the CORNER, or write {corner} in it"; exit 2; }
 	@status=0; \
 	printf '%s\n' $(foreach r,$(RECORDS),$(foreach c,$(RECORD_CORNERS),"$(r) $(c)")) \
 	  | xargs -P 2 -L 1 sh -c 'bash model/records.sh --record "$$0" "$$1" $(PARAMS)' || status=1; \

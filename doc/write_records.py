@@ -146,19 +146,24 @@ def section_sets(found):
            "model bench from block runs at that corner:", ""]
     rows = []
     for corner in CORNERS:
+        groups = []
         for record in RECORDS:
             entry = found.get(corner, {}).get(record)
             if entry is None:
-                rows.append([corner, record, "not run", "", "", ""])
+                line = ["not run", "", "", ""]
             elif entry[0] == "failed":
-                rows.append([corner, record, "not recorded: " + entry[1], "", "", ""])
+                line = ["not recorded: " + entry[1], "", "", ""]
             else:
                 run = entry[1]
-                rows.append([corner, record, "%s V, %s C; %s" % (run["vdd"], run["temp_c"],
-                                                                 run_name(run["params"], corner)),
-                             run["params_sha256"][:12], run["commit"][:12] + run["commit"][40:],
-                             run["date"]])
-    return out + table(["Corner", "Record", "Supply, temperature; parameters", "sha256",
+                line = ["%s V, %s C; %s" % (run["vdd"], run["temp_c"], run_name(run["params"], corner)),
+                        run["params_sha256"][:12], run["commit"][:12] + run["commit"][40:],
+                        run["date"][:10]]
+            if groups and groups[-1][1] == line:
+                groups[-1][0].append(record)
+            else:
+                groups.append(([record], line))
+        rows += [[corner, ", ".join(names)] + line for names, line in groups]
+    return out + table(["Corner", "Records", "Supply, temperature; parameters", "sha256",
                         "Commit", "Recorded (UTC)"], rows) + [""]
 
 
@@ -174,7 +179,9 @@ def section_trim(found):
            "negative where VREF falls as the code rises; a step is the change from code k to "
            "k + 1 in that LSB, named by k; DNL is the step less one; INL is the distance from "
            "the end-point line. The sweep is monotonic when every step is positive. The worst "
-           "DNL and INL are the largest in magnitude, sign kept:", ""]
+           "DNL and INL are the largest in magnitude, sign kept. The model's VREF holds a term in "
+           "the square of op1's input (its offset plus the trim), which bends a sweep away from "
+           "the end-point line:", ""]
     rows = []
     for corner, entry in done(found, "trim"):
         figures = entry[2]

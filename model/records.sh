@@ -3,13 +3,15 @@
 # records.sh -- the model records at one corner
 # ==============================================================================
 # usage: model/records.sh [--record trim|offsets|mismatch] CORNER [PARAMS]
-# PARAMS defaults to the sign-off run's model_params.txt at CORNER. Writes
+# PARAMS defaults to the sign-off run's model_params.txt at CORNER; {corner}
+# in it stands for CORNER. Writes
 # build/records/CORNER/: RECORD.txt (figures), RECORD.csv (table), RECORD.run
 # (the parameter set and commit), or RECORD.failed (why it could not run);
 # RECORDS_OUT moves build/records.
 set -uo pipefail
 cd "$(dirname "$0")/.."
 records="trim offsets mismatch"
+sources="rtl/wetgap_ctrl.sv model/wetgap_model.sv model/records_tb.sv model/records.py"
 limits=signoff/wetgap.limits.toml
 
 fail() { echo "records.sh: $*" >&2; exit 2; }
@@ -23,6 +25,7 @@ fi
 [ $# -ge 1 ] && [ $# -le 2 ] || fail "usage: model/records.sh [--record trim|offsets|mismatch] CORNER [PARAMS]"
 corner=$1
 params=${2:-build/signoff/wetgap/spec/model/$corner/model_params.txt}
+params=${params//\{corner\}/$corner}
 
 # ---- the corner's supply and temperature, from the specification's rows ----
 read -r vdd temp < <(awk -v want="$corner" '
@@ -65,7 +68,7 @@ for record in $records; do
     echo "temp_c = $temp"
     echo "params = $params"
     echo "params_sha256 = $(sha256sum < "$params" | cut -d' ' -f1)"
-    echo "commit = $(git rev-parse HEAD 2>/dev/null || echo none)$(git diff --quiet HEAD -- model rtl 2>/dev/null || echo ' (model or rtl changed)')"
+    echo "commit = $(git rev-parse HEAD 2>/dev/null || echo none)$(git diff --quiet HEAD -- $sources 2>/dev/null || echo ' (with uncommitted changes to the model, the logic or the record)')"
     echo "date = $(date -u +%Y-%m-%dT%H:%M:%SZ)"
   } > "$out/$record.run"
   if ! iverilog -g2012 -o "$out/$record.vvp" rtl/wetgap_ctrl.sv model/wetgap_model.sv \

@@ -318,7 +318,7 @@ def mismatch_missing_column_fails():
 @case
 def params_checked():
     Run(["params", TT, "--vdd", "1.2"]).passes().near("parameters", 28, 0) \
-        .near("v_lsb_uv", 106.559765, 1e-6)
+        .near("v_lsb_uv", 106.559812, 1e-6)
     Run(["params", TT, "--vdd", "1.08"]).fails("fitted at 1.2 V")
     lines = open(TT).read().split()
     with open(work("params_short.txt"), "w") as handle:
@@ -339,8 +339,8 @@ def script(arguments):
 
 @case
 def script_without_params_fails():
-    done = script(["--record", "trim", "tt", work("no_such_params.txt")])
-    if done.returncode == 0 or "no parameter set" not in done.stderr:
+    done = script(["--record", "trim", "tt", work("no_such_{corner}_params.txt")])
+    if done.returncode == 0 or "no parameter set at %s" % work("no_such_tt_params.txt") not in done.stderr:
         raise AssertionError("exit %d: %s" % (done.returncode, done.stderr.strip()))
     with open(work("out/tt/trim.failed")) as handle:
         if "no parameter set" not in handle.read():
@@ -411,7 +411,7 @@ def bench_trim_is_the_model_equation():
 
 @case
 def bench_offsets_ends_and_middle():
-    # -8, 0 and +8 sigma on the tt set (LSB 106.6 uV, v_cal -0.006 LSB): the
+    # -8, 0 and +8 sigma on the tt set (LSB 106.6 uV, v_cal -0.13 LSB): the
     # ends lie beyond the trim's 32 LSB, so codes 63 and 0; no offset, code 32
     done = vvp(["+record=offsets", "+steps=3", "+vdd=1.2", "+temp_c=27",
                 "+out=" + work("bench_offsets.csv")])

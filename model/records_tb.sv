@@ -86,9 +86,6 @@ module records_tb;
         vdd   = 0.0;
         vos   = offset;
         #(2000 - $time % 1000);
-        // The model keeps cal_seen through a supply loss, so a second
-        // power-up would settle at tau_cal; cleared here as at time zero.
-        u_model.cal_seen = 1'b0;
 
         // ramp, reset release
         repeat (1000) begin

@@ -140,9 +140,11 @@ module wetgap_model (
         forever begin
             #(step_ns);
 
+            // a supply loss starts the next power-up afresh
             if (vdd < 0.9 * vdd0) begin
-                t_power = -1.0;
-                core_up = 1'b0;
+                t_power  = -1.0;
+                core_up  = 1'b0;
+                cal_seen = 1'b0;
             end else if (t_power < 0.0) begin
                 t_power = $realtime;
             end

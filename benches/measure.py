@@ -53,8 +53,9 @@ class Failure(Exception):
 class Report:
     """Figures to stdout; notes and failures to stderr."""
 
-    def __init__(self, kind):
+    def __init__(self, kind, program="measure"):
         self.kind     = kind
+        self.program  = program
         self.failures = []
 
     def figure(self, name, value):
@@ -68,14 +69,14 @@ class Report:
         print("%s = %d" % (name, value), flush=True)
 
     def note(self, text):
-        print("measure %s: note: %s" % (self.kind, text), file=sys.stderr, flush=True)
+        print("%s %s: note: %s" % (self.program, self.kind, text), file=sys.stderr, flush=True)
 
     def fail_later(self, text):
         self.failures.append(text)
 
     def finish(self):
         if self.failures:
-            print("measure %s: %s" % (self.kind, "; ".join(self.failures)),
+            print("%s %s: %s" % (self.program, self.kind, "; ".join(self.failures)),
                   file=sys.stderr, flush=True)
             return FAILURE_EXIT
         return 0
@@ -957,7 +958,7 @@ def run(kinds, arguments, program):
         print("%s: usage: %s.py {%s} ARGS... (see the file's head)"
               % (program, program, "|".join(kinds)), file=sys.stderr)
         return USAGE_EXIT
-    report = Report(arguments[0])
+    report = Report(arguments[0], program)
     try:
         kinds[arguments[0]](arguments[1:], report)
     except Failure as failure:

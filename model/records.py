@@ -20,7 +20,7 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
                                 "benches"))
-from measure import Failure, Report, fmt, number, parse_options, REQUIRED  # noqa: E402
+from measure import Failure, fmt, number, parse_options, run, REQUIRED  # noqa: E402
 
 CODES        = 64
 MID_CODE     = 32
@@ -34,16 +34,6 @@ PARAMETER    = re.compile(r"^\+([a-z][a-z0-9_]*)=(\S+)$")
 TRIM_NAMES   = ("v_lsb", "v_cal", "w0", "w1", "w2", "w3", "w4", "w5")
 MODEL_NAMES  = ("vbe0", "vg0", "eta", "r2", "r1", "rf", "v_sys", "v_sys2", "vdd0", "k_line",
                 "g0", "g1", "g2", "h0", "h1", "h2", "gm1", "t_up", "tau_up", "tau_cal") + TRIM_NAMES
-
-class RecordReport(Report):
-    """measure.py's report, its failure line named after this script."""
-
-    def finish(self):
-        if self.failures:
-            print("records %s: %s" % (self.kind, "; ".join(self.failures)),
-                  file=sys.stderr, flush=True)
-            return 1
-        return 0
 
 # ------------------------------------------------------------------------------
 # Inputs
@@ -339,16 +329,7 @@ KINDS = {"params": kind_params, "trim": kind_trim, "offsets": kind_offsets,
 
 
 def main(arguments):
-    if not arguments or arguments[0] not in KINDS:
-        print("records: usage: records.py {%s} ARGS... (see the file's head)"
-              % "|".join(KINDS), file=sys.stderr)
-        return 2
-    report = RecordReport(arguments[0])
-    try:
-        KINDS[arguments[0]](arguments[1:], report)
-    except Failure as failure:
-        report.fail_later(str(failure))
-    return report.finish()
+    return run(KINDS, arguments, "records")
 
 
 if __name__ == "__main__":

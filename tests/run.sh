@@ -37,10 +37,10 @@ for cfg in signoff/*.toml; do
   esac
 done
 
-# ---- measurements: the benches' module, the model's fit, the flow's report
-# reader, the datasheet's table generator ----
-for test in tests/test_measure.py tests/test_model_fit.py tests/test_flow_parse.py \
-            tests/test_datasheet_tables.py; do
+# ---- measurements: the benches' module, the model's fit and records, the
+# flow's report reader, the datasheet's table generator ----
+for test in tests/test_measure.py tests/test_model_fit.py tests/test_records.py \
+            tests/test_flow_parse.py tests/test_datasheet_tables.py; do
   log=build/tests/$(basename "$test" .py).log
   if /usr/bin/python3 "$test" > "$log" 2>&1; then
     ok "$test: $(tail -n 1 "$log")"
@@ -48,14 +48,6 @@ for test in tests/test_measure.py tests/test_model_fit.py tests/test_flow_parse.
     grep -E '^FAIL' "$log"; bad "$test" "$(tail -n 1 "$log")"
   fi
 done
-
-# ---- the model records' figures, bench and document (make model-records) ----
-if /usr/bin/python3 tests/test_records.py > build/tests/test_records.log 2>&1; then
-  ok "tests/test_records.py: $(tail -n 1 build/tests/test_records.log)"
-else
-  grep -E '^FAIL' build/tests/test_records.log
-  bad "tests/test_records.py" "$(tail -n 1 build/tests/test_records.log)"
-fi
 
 # ---- own layout rules: their test, then the drawn blocks ----
 if make layout-rules PYTHON_EXE="$PYTHON_EXE" > build/tests/layout_rules.log 2>&1; then

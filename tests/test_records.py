@@ -24,51 +24,20 @@ CASES   = os.path.join(ROOT, "tests", "cases", "records")
 TT      = os.path.join(CASES, "tt_params.txt")
 WORK    = os.path.join(ROOT, "build", "records-tests")
 
+sys.path.insert(0, os.path.join(ROOT, "tests"))
+from harness import Outcome, case, run_cases  # noqa: E402
+
 K_OVER_Q = 8.617333e-5
 T0       = 300.15
 
 # ------------------------------------------------------------------------------
 # Harness
 # ------------------------------------------------------------------------------
-CASE_LIST = []
-
-
-def case(function):
-    CASE_LIST.append(function)
-    return function
-
-
-class Run:
-    """One records.py run: exit status, figures, stderr."""
+class Run(Outcome):
+    """One records.py run."""
 
     def __init__(self, arguments):
-        done = subprocess.run([sys.executable, RECORDS] + arguments, capture_output=True,
-                              text=True, timeout=120)
-        self.status, self.stdout, self.stderr = done.returncode, done.stdout, done.stderr.strip()
-        self.figures = {}
-        for line in done.stdout.splitlines():
-            name, equals, value = line.partition(" = ")
-            if not equals:
-                raise AssertionError("unparsed output line '%s'" % line)
-            self.figures[name] = float(value)
-
-    def passes(self):
-        if self.status != 0:
-            raise AssertionError("exit %d: %s" % (self.status, self.stderr))
-        return self
-
-    def fails(self, reason):
-        if self.status == 0:
-            raise AssertionError("exit 0, a failure expected")
-        if reason not in self.stderr:
-            raise AssertionError("stderr lacks '%s': %s" % (reason, self.stderr))
-        return self
-
-    def near(self, name, expected, tolerance):
-        got = self.figures.get(name)
-        if got is None or not abs(got - expected) <= tolerance:
-            raise AssertionError("%s = %s, expected %.9g +- %.3g" % (name, got, expected, tolerance))
-        return self
+        super().__init__([sys.executable, RECORDS] + arguments)
 
 
 def work(name):
@@ -520,24 +489,7 @@ def writer_missing_figure_fails():
 # Main
 # ------------------------------------------------------------------------------
 def main():
-    shutil.rmtree(WORK, ignore_errors=True)
-    os.makedirs(WORK)
-    passed = failed = 0
-    for function in CASE_LIST:
-        try:
-            function()
-        except AssertionError as error:
-            failed += 1
-            print("FAIL  %s -- %s" % (function.__name__, error), flush=True)
-        except Exception as error:    # a crash is a failure
-            failed += 1
-            print("FAIL  %s -- %s: %s" % (function.__name__, type(error).__name__, error),
-                  flush=True)
-        else:
-            passed += 1
-            print("PASS  %s" % function.__name__, flush=True)
-    print("%d passed, %d failed" % (passed, failed))
-    return 1 if failed else 0
+    return run_cases(WORK, fresh=True)
 
 
 if __name__ == "__main__":

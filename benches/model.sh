@@ -92,7 +92,7 @@ echo "$search"
 circuit_code=$(sed -n 's/^dc_code = //p' <<< "$search")
 
 # ---- the model with the SAR logic ----
-iverilog -g2012 -o "$run/model.vvp" rtl/wetgap_ctrl.sv model/wetgap_model.sv \
+iverilog -g2012 -o "$run/model.vvp" rtl/wetgap_ctrl.sv model/wetgap_model.sv model/wetgap_pair.sv \
   model/wetgap_system.sv > "$run/model_compile.log" 2>&1 \
   || { cat "$run/model_compile.log" >&2; exit 1; }
 (cd "$run" && timeout 120 vvp -n model.vvp $(cat model_params.txt) +vdd="$vdd" \

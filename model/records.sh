@@ -11,7 +11,7 @@
 set -uo pipefail
 cd "$(dirname "$0")/.."
 records="trim offsets mismatch"
-sources="rtl/wetgap_ctrl.sv model/wetgap_model.sv model/records_tb.sv model/records.py"
+sources="rtl/wetgap_ctrl.sv model/wetgap_model.sv model/wetgap_pair.sv model/records_tb.sv model/records.py"
 limits=signoff/wetgap.limits.toml
 
 fail() { echo "records.sh: $*" >&2; exit 2; }
@@ -71,7 +71,7 @@ for record in $records; do
     echo "commit = $(git rev-parse HEAD 2>/dev/null || echo none)$(git diff --quiet HEAD -- $sources 2>/dev/null || echo ' (with uncommitted changes to the model, the logic or the record)')"
     echo "date = $(date -u +%Y-%m-%dT%H:%M:%SZ)"
   } > "$out/$record.run"
-  if ! iverilog -g2012 -o "$out/$record.vvp" rtl/wetgap_ctrl.sv model/wetgap_model.sv \
+  if ! iverilog -g2012 -o "$out/$record.vvp" rtl/wetgap_ctrl.sv model/wetgap_model.sv model/wetgap_pair.sv \
       model/records_tb.sv > "$out/$record.log" 2>&1; then
     cat "$out/$record.log" >&2; failed "$record" "the bench did not compile (see $out/$record.log)"
     status=1; continue

@@ -35,27 +35,19 @@ module records_tb;
     logic       core_up;
     logic [5:0] trim;
 
-    wetgap_ctrl u_ctrl (
+    wetgap_pair u_pair (
         .clk     (clk),
         .rst_n   (rst_n),
-        .core_up (core_up),
-        .cmp     (cmp),
-        .ready   (ready),
-        .cal     (cal),
-        .cmp_rst (cmp_rst),
-        .trim    (trim)
-    );
-
-    wetgap_model u_model (
         .vdd     (vdd),
         .temp_c  (temp),
         .vos_op1 (vos),
+        .ready   (ready),
         .cal     (cal),
         .cmp_rst (cmp_rst),
-        .trim    (trim),
-        .vref    (vref),
         .cmp     (cmp),
-        .core_up (core_up)
+        .core_up (core_up),
+        .trim    (trim),
+        .vref    (vref)
     );
 
     // ---- clock: rising edges at 0.5 us + k us ----
@@ -165,7 +157,7 @@ module records_tb;
             for (t_index = 0; t_index < 3; t_index++)
                 for (k = 0; k < 64; k++)
                     $fdisplay(fd, "%.1f,%0d,%.9e", temps[t_index], k,
-                              u_model.vref_static(temps[t_index], vdd_final, 6'(k), 0.0));
+                              u_pair.u_model.vref_static(temps[t_index], vdd_final, 6'(k), 0.0));
         end
 
         // offsets: -8 to +8 sigma; the final VREF is the static value at the code found
@@ -178,8 +170,8 @@ module records_tb;
             for (k = 0; k < steps; k++) begin
                 offset = SIGMA_VOS * SIGMA_SPAN * (2.0 * k / (steps - 1) - 1.0);
                 power_up(offset, got_ready, code, t_ready_us, vref_ready);
-                vref_final = u_model.vref_static(temp_c, vdd_final, code, offset);
-                vref_plain = u_model.vref_static(temp_c, vdd_final, 6'd32, offset);
+                vref_final = u_pair.u_model.vref_static(temp_c, vdd_final, code, offset);
+                vref_plain = u_pair.u_model.vref_static(temp_c, vdd_final, 6'd32, offset);
                 row_of_power_up($sformatf("%.4f,%.9e", offset / SIGMA_VOS, offset));
             end
         end
@@ -195,8 +187,8 @@ module records_tb;
             for (k = 0; k < samples; k++) begin
                 offset = $dist_normal(seed, 0, int'(SIGMA_VOS * 1.0e9)) * 1.0e-9;
                 power_up(offset, got_ready, code, t_ready_us, vref_ready);
-                vref_final = u_model.vref_static(temp_c, vdd_final, code, offset);
-                vref_plain = u_model.vref_static(temp_c, vdd_final, 6'd32, offset);
+                vref_final = u_pair.u_model.vref_static(temp_c, vdd_final, code, offset);
+                vref_plain = u_pair.u_model.vref_static(temp_c, vdd_final, 6'd32, offset);
                 row_of_power_up($sformatf("%0d,%.9e", k, offset));
             end
         end

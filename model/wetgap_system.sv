@@ -26,27 +26,19 @@ module wetgap_system;
     logic       core_up;
     logic [5:0] trim;
 
-    wetgap_ctrl u_ctrl (
+    wetgap_pair u_pair (
         .clk     (clk),
         .rst_n   (rst_n),
-        .core_up (core_up),
-        .cmp     (cmp),
-        .ready   (ready),
-        .cal     (cal),
-        .cmp_rst (cmp_rst),
-        .trim    (trim)
-    );
-
-    wetgap_model u_model (
         .vdd     (vdd),
         .temp_c  (temp),
         .vos_op1 (vos),
+        .ready   (ready),
         .cal     (cal),
         .cmp_rst (cmp_rst),
-        .trim    (trim),
-        .vref    (vref),
         .cmp     (cmp),
-        .core_up (core_up)
+        .core_up (core_up),
+        .trim    (trim),
+        .vref    (vref)
     );
 
     // ---- clock: rising edges at 0.5 us + k us ----

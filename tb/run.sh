@@ -26,7 +26,7 @@ echo "run.sh: $(command -v iverilog): $(iverilog -V 2>&1 | head -n 1)"
 # ---- compile ----
 # wetgap_ctrl has no delays; it takes the benches' 1 ns timescale.
 if ! iverilog -g2012 -Wall -Wno-timescale -s $top -o "$dir/$mode.vvp" \
-       rtl/wetgap_ctrl.sv model/wetgap_model.sv tb/sar_reference.sv tb/$top.sv \
+       rtl/wetgap_ctrl.sv model/wetgap_model.sv model/wetgap_pair.sv tb/sar_reference.sv tb/$top.sv \
        > "$dir/${mode}_compile.log" 2>&1; then
   cat "$dir/${mode}_compile.log"
   echo "run.sh: iverilog failed on $top" >&2

@@ -27,27 +27,19 @@ module sar_tb;
     logic       core_up;
     logic [5:0] trim;
 
-    wetgap_ctrl u_ctrl (
+    wetgap_pair u_pair (
         .clk     (clk),
         .rst_n   (rst_n),
-        .core_up (core_up),
-        .cmp     (cmp),
-        .ready   (ready),
-        .cal     (cal),
-        .cmp_rst (cmp_rst),
-        .trim    (trim)
-    );
-
-    wetgap_model u_model (
         .vdd     (vdd),
         .temp_c  (temp),
         .vos_op1 (vos),
+        .ready   (ready),
         .cal     (cal),
         .cmp_rst (cmp_rst),
-        .trim    (trim),
-        .vref    (vref),
         .cmp     (cmp),
-        .core_up (core_up)
+        .core_up (core_up),
+        .trim    (trim),
+        .vref    (vref)
     );
 
     // ---- clock: rising edges at 0.5 us + k us ----
@@ -255,10 +247,10 @@ module sar_tb;
 
     task automatic check_code(input int code);
         int ideal, end_of_range;
-        ideal = ideal_code(vos, u_model.v_cal, u_model.v_lsb, u_model.w0, u_model.w1,
-                           u_model.w2, u_model.w3, u_model.w4, u_model.w5);
-        end_of_range = end_code(vos, u_model.v_cal, u_model.v_lsb, u_model.w0, u_model.w1,
-                                u_model.w2, u_model.w3, u_model.w4, u_model.w5);
+        ideal = ideal_code(vos, u_pair.u_model.v_cal, u_pair.u_model.v_lsb, u_pair.u_model.w0, u_pair.u_model.w1,
+                           u_pair.u_model.w2, u_pair.u_model.w3, u_pair.u_model.w4, u_pair.u_model.w5);
+        end_of_range = end_code(vos, u_pair.u_model.v_cal, u_pair.u_model.v_lsb, u_pair.u_model.w0, u_pair.u_model.w1,
+                                u_pair.u_model.w2, u_pair.u_model.w3, u_pair.u_model.w4, u_pair.u_model.w5);
         if (ideal < 0 || end_of_range < -1) begin
             check(1'b0, $sformatf("%s: the model's parameters give no ideal code", run_name));
         end else if (end_of_range >= 0) begin

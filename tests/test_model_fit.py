@@ -315,6 +315,7 @@ def model_gives_vref_back():
     subprocess.run(["iverilog", "-g2012", "-o", vvp,
                     os.path.join(ROOT, "rtl", "wetgap_ctrl.sv"),
                     os.path.join(ROOT, "model", "wetgap_model.sv"),
+                    os.path.join(ROOT, "model", "wetgap_pair.sv"),
                     os.path.join(ROOT, "model", "wetgap_system.sv")], check=True)
     with open(arguments[-1]) as handle:
         plusargs = handle.read().split()

@@ -338,6 +338,7 @@ def vvp(arguments, params=TT):
         subprocess.run(["iverilog", "-g2012", "-o", binary,
                         os.path.join(ROOT, "rtl", "wetgap_ctrl.sv"),
                         os.path.join(ROOT, "model", "wetgap_model.sv"),
+                        os.path.join(ROOT, "model", "wetgap_pair.sv"),
                         os.path.join(ROOT, "model", "records_tb.sv")], check=True)
     with open(params) as handle:
         plusargs = handle.read().split()

@@ -219,8 +219,7 @@ def section_offsets(found):
            "specification's limit after calibration, over all offsets and within the range. The "
            "search keeps a bit while the comparator sees a negative residual, so it ends on the "
            "highest code below the residual's zero, one below the ideal code when the zero lies "
-           "nearer the code above. Between power-ups the bench clears the model's record of a "
-           "past CAL, which the model keeps through a supply loss:", ""]
+           "nearer the code above:", ""]
     rows = []
     for corner, entry in done(found, "offsets"):
         f = entry[2]

@@ -22,38 +22,40 @@ module wetgap_model (
     localparam real N_AREA   = 8.0;
     localparam real SUB      = 0.875;
 
-    // ---- parameters (defaults: typical corner; benches/model.sh fits them) ----
+    // ---- parameters ----
+    // Defaults: the model bench's fit at tt (2026-12-26); benches/model.sh fits
+    // them at each corner and passes them as plusargs.
     // core: Q1's V_BE law, the resistors that turn it and delta V_BE into VREF
-    real vbe0     = 0.6745;      // V_BE of Q1 at T0, V
-    real vg0      = 1.1600;      // extrapolated bandgap voltage, V
-    real eta      = 3.80;        // V_BE curvature order
-    real r2       = 400.0e3;     // R2, ohm (kept at its drawn value)
-    real r1       = 334.0e3;     // R1, ohm (fitted)
-    real rf       = 230.0e3;     // RF, ohm (fitted)
-    real v_sys    = 0.0;         // offsets of the loops referred to VREF, V
-    real v_sys2   = 0.0;         // and their change over temperature, V/K^2
+    real vbe0     = 0.5225;      // V_BE of Q1 at T0, V
+    real vg0      = 0.9395;      // extrapolated bandgap voltage, V
+    real eta      = 6.198;       // V_BE curvature order
+    real r2       = 400.3e3;     // R2, ohm (kept at its drawn value)
+    real r1       = 312.9e3;     // R1, ohm (fitted)
+    real rf       = 230.5e3;     // RF, ohm (RF/R2 drawn)
+    real v_sys    = -15.43e-3;   // offsets of the loops referred to VREF, V
+    real v_sys2   = 0.375e-6;    // and their change over temperature, V/K^2
     real vdd0     = 1.2;         // supply of the block runs, V
-    real k_line   = 0.0;         // dVREF/dVDD
+    real k_line   = 5.6e-3;      // dVREF/dVDD
     // op1's offset x to VREF: g_os(T) x + h_os(T) x^2, with
     // g_os = g0 (1 + g1 dT + g2 dT^2) and h_os = h0 + h1 dT + h2 dT^2
-    real g0       = -20.0;       // V/V
-    real g1       = 0.0;         // 1/K
-    real g2       = 0.0;         // 1/K^2
-    real h0       = 0.0;         // 1/V
-    real h1       = 0.0;         // 1/(V K)
-    real h2       = 0.0;         // 1/(V K^2)
+    real g0       = -20.27;      // V/V
+    real g1       = 2.297e-3;    // 1/K
+    real g2       = 11.24e-6;    // 1/K^2
+    real h0       = -753.3;      // 1/V
+    real h1       = -1.698;      // 1/(V K)
+    real h2       = -30.51e-3;   // 1/(V K^2)
     // trim DAC, referred to op1's input: one LSB, the bits' weights in LSB
-    real v_lsb    = 0.19e-3;     // V
+    real v_lsb    = 106.6e-6;    // V
     real w0 = 1.0, w1 = 2.0, w2 = 4.0, w3 = 8.0, w4 = 16.0, w5 = 32.0;
     // op1 as comparator in CAL: its own offset, gm, and the O2 node
-    real v_cal    = 0.0;         // V at op1's input
-    real gm1      = 80.0e-6;     // A/V at O2
-    real c_o2     = 0.1e-12;     // F
-    real o2_swing = 0.5;         // V either side of PG
+    real v_cal    = -13.6e-6;    // V at op1's input
+    real gm1      = 79.35e-6;    // A/V at O2
+    real c_o2     = 0.1e-12;     // F, estimated, not fitted
+    real o2_swing = 0.5;         // V either side of PG, estimated
     // timing
-    real t_up     = 20.0e3;      // core up, after the supply passes 90 %, ns
-    real tau_up   = 15.0e3;      // VREF's settling after core up, ns
-    real tau_cal  = 10.0e3;      // VREF's settling after CAL, ns
+    real t_up     = 16.78e3;     // core up, after the supply passes 90 %, ns
+    real tau_up   = 8.569e3;     // VREF's settling after core up, ns
+    real tau_cal  = 9.206e3;     // VREF's settling after CAL, ns
     real step_ns  = 10.0;
 
     initial begin

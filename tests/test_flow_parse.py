@@ -5,7 +5,7 @@
 
 usage: /usr/bin/python3 tests/test_flow_parse.py
 The known answers are excerpts of real reports in tests/cases/flow/ (one run of
-flow/run.sh; the *_violated.rpt and route_dirty.log edited by hand, their sums
+flow/run.sh; the *_violated.rpt and route_dirty.log derived from them, their sums
 kept). Broken variants of them are written to build/flow-parse-tests/. Each case
 runs figures.py as the bench does; prints one line a case and
 `N passed, N failed`; exits non-zero on any failure.

@@ -302,21 +302,51 @@ metal.
 ## 9. SAR logic and real-number model
 
 The SAR logic is synthesisable SystemVerilog. In the benches it runs in ngspice through
-d_cosim (Icarus), with its inputs and outputs bridged at the corner's supply. It goes
-through the kit's stock OpenROAD flow by one script (`flow/run.sh`, `make flow`): a
-1 MHz clock, the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, a 5 %
-derate, then the kit's minimal KLayout deck. Rows flow_route, flow_setup and flow_hold
-in section 4 hold its routing violations and its worst setup and hold slacks. They come
-with the next CI run.
+d_cosim (Icarus), with its inputs and outputs bridged at the corner's supply. Its own
+self-checking bench (`tb/sar_tb.sv`, row sar_bench) runs it around the real-number model:
+op1 offsets across and beyond the trim range in both signs, READY's and CAL's cycle counts,
+RST_N pulsed at every phase, a recalibration onto the same code, core-up falling during
+the settle count, and the comparator reset before each bit. The reset test
+(`tb/reset_tb.sv`, row reset_x) starts the logic from an unknown state and counts unknown
+output bits on every clock edge after reset. The logic goes through the kit's stock
+OpenROAD flow by one script (`flow/run.sh`, `make flow`): a 1 MHz clock, the slow (1.08 V,
+125 C) and fast (1.32 V, -40 C) Liberty corners one at a time, a 5 % derate, then the
+kit's minimal KLayout deck without its density rules (the bare block holds no fill).
+Rows flow_route, flow_setup and flow_hold in section 4 hold its routing violations and
+its worst setup and hold slacks.
 
-The real-number model (`model/wetgap_model.sv`) gives VREF against temperature, supply
-and trim code from the core's equations: a V_BE law with curvature, the CTAT current
-V_BE/R2, the PTAT current V_T·ln8/R1 raised by the subtraction's 1/(1 − 7/8), op1's
-offset and the trim referred to VREF, a line term, and the ready timing. The model bench
-(`benches/model.sh`) fits its parameters from block runs at each corner and runs it with
-the SAR logic (`model/wetgap_system.sv`). Row model_match compares it with the
-transistors at -40, 27 and 125 C, and row trim_dnl holds the trim DAC's worst DNL. Both
-come with the next CI run.
+The real-number model (`model/wetgap_model.sv`) gives VREF against temperature, supply,
+trim code and op1's offset from the core's equations, listed below with where each
+parameter comes from. The model bench (`benches/model.sh`) makes the block runs at each
+corner, fits the parameters, runs the model with the SAR logic and compares it with the
+whole circuit calibrated by the DC trim search at the corner and run from rest at -40, 27
+and 125 C.
+
+| Term                  | Equation                                        | Parameters from                                                  |
+|-----------------------|-------------------------------------------------|------------------------------------------------------------------|
+| Q1's V_BE             | vg0 (1 − T/T0) + vbe0 T/T0 − (eta − 1) V_T ln(T/T0) | V(X) of the top at code 32, -40, 27, 125 C                   |
+| CTAT, PTAT currents   | V_BE/R2, V_T ln8/R1                             | R2 drawn; R1 fitted through the three runs                       |
+| subtraction           | I_core = I_CTAT + I_PTAT/(1 − 7/8)              | the architecture's 7/8                                           |
+| VREF at zero offset   | RF I_core + v_sys + v_sys2 (T − T0)²            | RF/R2 drawn; v_sys, v_sys2 through the three runs                |
+| op1's offset x        | + g_os(T) x + h_os(T) x²                        | codes 20, 32 and 44 at each temperature                          |
+| trim                  | x = vos + v_lsb (Σ w_k b_k − 32)                | op1 alone at every code (its current into O2 in CAL)             |
+| comparator            | CMP high while op1 sinks current from O2        | the same run: v_cal, and gm1 from ±0.25 mV at its inputs         |
+| supply                | + k_line (VDD − VDD0)                           | code 20 at VDD ± 0.06 V                                          |
+| timing                | core up t_up after 90 % of VDD; VREF settles with tau_up, after CAL with tau_cal | the top's runs from rest and its code step |
+
+VREF is second order in op1's offset because op1's tail follows the bipolar current,
+so the trim's step at op1's input grows as VREF falls (design notes). Row model_match
+holds the model against the transistors, and row trim_dnl the trim DAC's worst DNL from
+op1's current at every code. Where the model's SAR ends on code 32, one of the block
+runs' codes, the comparison tests its comparator and its code decision, and its
+temperature equations only at the temperatures that the fit passes through; where it
+ends elsewhere it also tests the interpolation between codes.
+
+Records too long for CI run through the model as make targets (`make model-records`,
+`doc/model-records.md`): the full trim-code sweep at three temperatures, a calibration
+at each of 161 op1 offsets from -8 to +8 sigma, and 1000 fixed-seed draws of op1's
+offset. They carry op1's offset alone, so their spread after calibration is not the
+vref_sigma row's figure.
 
 ## 10. Unmet and pending figures
 

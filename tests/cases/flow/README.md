@@ -9,7 +9,7 @@ Cut from one run of `bash flow/run.sh` (paths in the logs shortened to WORK):
 | drc_clean.lyrdb | drc.lyrdb | two of its categories |
 | route_drc_empty.rpt | orfs/reports/.../5_route_drc.rpt | (empty: a clean route) |
 
-Made from those by hand, with each report's own sums kept:
+Derived from those, each report's own sums kept:
 
 | file | change |
 |---|---|

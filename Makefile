@@ -111,7 +111,7 @@ flow:
 # op1's input (model bench at tt), which turns the SAR codes' spread into op1's.
 SPEC_DIR    ?= build/signoff/wetgap/spec
 RUN_NAME    ?= the signoff run in $(SPEC_DIR)
-AWAITING    ?= model_match trim_dnl sar_bench reset_x flow_route flow_setup flow_hold
+AWAITING    ?=
 TRIM_LSB_UV ?= 107
 
 datasheet: deps

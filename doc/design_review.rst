@@ -19,7 +19,8 @@ Runs named in the table:
 - *bench runs*: ``signoff sim signoff/wetgap.toml BENCH --corner C`` on the
   schematic netlists, one bench and one corner a run, 2026-12-25.
 - *CI run*: ``signoff run signoff/wetgap.toml`` inside ``.ci/run`` on a clean clone
-  (extracted leaves where drawn), 2026-12-25; its table is the README's.
+  of commit ecf022a (extracted leaves where drawn), 2026-12-26; its table is the
+  README's.
 - *crossings*: ``make crossings`` (``benches/study/crossings.toml``) on the final
   design, 2026-12-26 (design notes 51).
 

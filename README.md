@@ -27,14 +27,17 @@ offset, then the loop closes and READY rises.
 
 ## 1. Results
 
-The table below is signoff's own (`spec/table.md`) from `signoff run signoff/wetgap.toml` inside
-`.ci/run` on a clean clone, 2026-12-26 (commit of the RF at 1329 um; the next
-commit changed only `signoff/pending` and the documents). Figures at
-ss_cold and ff_hot and on mismatch samples are included; drawn leaves (npn_array,
-sub_mirror, op1_pair) are simulated from their extraction where a row says so.
-Every open item is in `signoff/pending` with its reason; the design notes
-(`doc/design-notes.md`) hold the attempts behind each open row, and the review
-table (`doc/design_review.rst`) the test or run behind each review case.
+The table below is signoff's own (`spec/table.md`) from `signoff run signoff/wetgap.toml`
+inside `.ci/run` on a clean clone of commit ecf022a, 2026-12-26 (later commits changed
+the model's default parameters, the documents and the pending list). Figures at ss_cold
+and ff_hot and on mismatch samples are included; drawn leaves (npn_array, sub_mirror,
+op1_pair) are simulated from their extraction. The same run's `signoff run
+signoff/core.toml` passed (DRC, LVS and one row of each drawn leaf), and the three
+planted faults (op2_rd_small, trim_msb_16, sar_polarity) were each caught through their
+row's figure. Every open item is in `signoff/pending` with its reason; the datasheet
+(`doc/datasheet.md`) states every figure with its corner and run, the design notes
+(`doc/design-notes.md`) hold the attempts behind each open row, and the review table
+(`doc/design_review.rst`) the test or run behind each review case.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -49,12 +52,12 @@ table (`doc/design_review.rst`) the test or run behind each review case.
 | Distance of VREF from 600 mV after start-up and calibration, whole circuit with the SAR co-simulated | at most 12 | 6.9867 | mV | ss_cold | 0.57363 | 6.9867 | met on the schematic |
 | Start-up from every zero state of the core with op1's offset at +4 and -4 sigma: cases that miss the working point | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Supply current after READY, typical, 1.2 V, 27 C | at most 25 | 21.661 | uA | tt | 21.661 | 21.661 | met on the schematic |
-| Real-number model against transistor VREF at -40, 27 and 125 C | at most 2 |  | mV |  |  |  | not measured |
-| Self-checking SAR bench around the model: failed checks | at most 0 |  |  |  |  |  | not measured |
-| Outputs unknown after reset, Icarus | at most 0 |  |  |  |  |  | not measured |
-| Routing and DRC violations after the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Real-number model against transistor VREF at -40, 27 and 125 C | at most 2 | 0.01971 | mV | ss_cold | 7.1395e-05 | 0.01971 | met on the schematic |
+| Self-checking SAR bench around the model: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Outputs unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Routing and DRC violations after the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup slack, slow and fast corners, 5% derate | at least 0 | 19.635 | ns | tt | 19.635 | 19.635 | met |
+| Worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.1294 | ns | tt | 0.1294 | 0.1294 | met |
 | VREF sigma/mean before calibration (trim code at mid-scale), reported | no limit |  |  |  |  |  | not measured (stretch) |
 | Integrated output noise, 0.1 Hz to 100 kHz, from .noise | at most 150 | 682.63 | uV | ff_hot | 671.01 | 682.63 | missed on the schematic (stretch) |
 | Temperature coefficient at typical, stretch | at most 30 | 4.2791 | ppm/C | tt vdd=1.2 | 4.2791 | 4.2791 | met on the schematic (stretch) |
@@ -68,10 +71,13 @@ table (`doc/design_review.rst`) the test or run behind each review case.
 | largest \|VREF - 600 mV\| over the calibrated temperature sweep, -40 to 125 C at 1.2 V | at most 12 | 10.216 | mV | ss_cold vdd=1.2 | 2.4215 | 10.216 | met on the schematic |
 | largest \|VREF - 600 mV\| over the calibrated supply sweep, 1.08 to 1.32 V | at most 12 | 7.0707 | mV | ss_cold | 2.5386 | 7.0707 | met on the schematic |
 | Box-method TC on mismatch samples at typical, calibrated (DR6) | at most 60 |  | ppm/C |  |  |  | not measured |
+| Trim DAC's worst DNL, op1's output current at every code (model bench's block run) | at most 0.5 | 0.085011 | LSB | ff_hot | 0.0016513 | 0.085011 | met on the schematic |
 
 Plots from that run (made by `doc/plot_datasheet.py`): `doc/startup_tt.png` (start-up
-and calibration at tt) and `doc/vref_vs_temp.png` (calibrated VREF against
-temperature at the three corners). The drawn core is in `doc/core_layout.png`.
+and calibration at tt), `doc/vref_vs_temp.png` (calibrated VREF against temperature at
+the three corners), `doc/vref_mc.png` and `doc/code_hist.png` (VREF before and after
+calibration and the SAR's codes over the 50 mismatch samples). The drawn core is in
+`doc/core_layout.png`.
 
 ## 2. Commands
 
@@ -80,9 +86,10 @@ temperature at the three corners). The drawn core is in `doc/core_layout.png`.
     make test     # the tests, as CI runs them (.ci/run): signoff on every configuration
                   # in signoff/, the project's own checks, the pending list
 
-CI (`.ci/run` on a clean clone, empty HOME, 8 cores): about 30 minutes (1737 s for the
-tests on 2026-12-26), most of it the mismatch runs (50 mc samples, 10 tran and 10 tc
-samples) and the corner runs of the DC benches.
+CI (`.ci/run` on a clean clone, empty HOME, 8 cores): about 36 minutes (2178 s for the
+tests on 2026-12-26, 15 passed, 0 failed), most of it the mismatch runs (50 mc samples,
+10 tran and 10 tc samples), the corner runs of the DC and model benches, and the
+planted faults' reruns (388 s).
 
 Also `make sim BENCH=tc CORNER=tt` (one bench at one corner), `make study` and
 `make study-mm` (the study runs behind the sizes), `make crossings` (the ranges'
@@ -90,8 +97,9 @@ crossing corners); their results are in the design notes. `make sar-tb` and
 `make reset-tb` run the SAR logic's own benches in Icarus, `make flow` takes the
 logic through the kit's stock OpenROAD flow (about a minute on two threads, in
 `build/flow`), `make model-records` runs the long records through the real-number
-model (`doc/model-records.md`), and `make datasheet` rebuilds the datasheet's tables
-and plots from a signoff run.
+model (`doc/model-records.md`, recorded on the model bench's parameter sets of the CI run
+on commit ecf022a), and `make datasheet` rebuilds the datasheet's tables and plots from a
+signoff run.
 
 The project needs the sign-off command `signoff` on the machine, besides ngspice 45
 with its d_cosim, Icarus 13, Yosys, OpenROAD with the ORFS flow under `$FLOW_HOME`,

@@ -10,9 +10,9 @@ Each corner's records ran on one set of the model's parameters, fitted by the mo
 
 | Corner | Records | Supply, temperature; parameters | sha256 | Commit | Recorded (UTC) |
 |---|---|---|---|---|---|
-| tt | trim, offsets, mismatch | 1.2 V, 27 C; the model bench's parameters from run `build/runs/model-tt` at corner tt | 0a9ea3136836 | 8dc8c321e924 | 2026-12-26 |
-| ss_cold | trim, offsets, mismatch | 1.08 V, -40 C; the model bench's parameters from run `build/runs/model-ss_cold` at corner ss_cold | f09f61ba0c45 | 8dc8c321e924 | 2026-12-26 |
-| ff_hot | trim, offsets, mismatch | 1.32 V, 125 C; the model bench's parameters from run `build/runs/model-ff_hot` at corner ff_hot | aebe1e239f2b | 8dc8c321e924 | 2026-12-26 |
+| tt | trim, offsets, mismatch | 1.2 V, 27 C; the model bench's parameters from run `build/signoff/wetgap` at corner tt | 6c71579f6fb4 | ce4249524526 | 2026-12-26 |
+| ss_cold | trim, offsets, mismatch | 1.08 V, -40 C; the model bench's parameters from run `build/signoff/wetgap` at corner ss_cold | 5af452d6d403 | ce4249524526 | 2026-12-26 |
+| ff_hot | trim, offsets, mismatch | 1.32 V, 125 C; the model bench's parameters from run `build/signoff/wetgap` at corner ff_hot | f75e735e91a8 | ce4249524526 | 2026-12-26 |
 
 ## 2. Trim sweep
 
@@ -20,27 +20,27 @@ VREF is the model's static value at each of the 64 codes, CAL low and op1's offs
 
 | Corner | Temperature, C | LSB, mV | Steps, LSB | Worst DNL, LSB (code) | Worst INL, LSB (code) | Monotonic |
 |---|---|---|---|---|---|---|
-| tt | -40 | -1.928 | 0.717 to 1.285 | 0.285 at 62 | -4.54 at 32 | yes |
-| tt | 27 | -2.151 | 0.7541 to 1.248 | 0.248 at 62 | -3.95 at 32 | yes |
-| tt | 125 | -2.866 | 0.7026 to 1.299 | 0.299 at 62 | -4.77 at 32 | yes |
+| tt | -40 | -1.928 | 0.7171 to 1.285 | 0.285 at 62 | -4.54 at 32 | yes |
+| tt | 27 | -2.151 | 0.7542 to 1.248 | 0.248 at 62 | -3.95 at 32 | yes |
+| tt | 125 | -2.866 | 0.7027 to 1.299 | 0.299 at 62 | -4.77 at 32 | yes |
 | ss_cold | -40 | -1.869 | 0.7276 to 1.272 | -0.272 at 0 | -4.36 at 31 | yes |
-| ss_cold | 27 | -2.103 | 0.7588 to 1.24 | -0.241 at 0 | -3.85 at 31 | yes |
+| ss_cold | 27 | -2.103 | 0.7588 to 1.24 | -0.241 at 0 | -3.86 at 31 | yes |
 | ss_cold | 125 | -2.704 | 0.7265 to 1.273 | -0.273 at 0 | -4.37 at 31 | yes |
-| ff_hot | -40 | -1.993 | 0.7201 to 1.312 | 0.312 at 62 | -4.65 at 32 | yes |
+| ff_hot | -40 | -1.993 | 0.72 to 1.312 | 0.312 at 62 | -4.65 at 32 | yes |
 | ff_hot | 27 | -2.213 | 0.7559 to 1.274 | 0.274 at 62 | -4.05 at 32 | yes |
-| ff_hot | 125 | -3.258 | 0.6396 to 1.397 | 0.397 at 62 | -5.98 at 32 | yes |
+| ff_hot | 125 | -3.258 | 0.6395 to 1.397 | 0.397 at 62 | -5.98 at 32 | yes |
 
 Every sweep recorded is monotonic.
 
 ## 3. Calibration over op1's offset
 
-One whole power-up (10 us supply ramp, the SAR logic, 1 MHz clock) for each of 161 offsets of op1 from -8 to +8 sigma (sigma 0.7 mV) at the corner's supply and temperature. The ideal code is the one whose residual offset as the comparator sees it in CAL (op1's offset, the model's v_cal and the trim) is nearest zero; an offset is in the range when that residual changes sign within codes 0 to 63. The final VREF is the model's static value at the code found. A code miss is a search that ends more than 1 LSB from the ideal code in the range, a READY miss a VREF at READY's rise more than 0.5 % from the final VREF; a power-up without READY counts as both. The last column counts final VREFs more than 12 mV from 600 mV, the specification's limit after calibration, over all offsets and within the range. The search keeps a bit while the comparator sees a negative residual, so it ends on the highest code below the residual's zero, one below the ideal code when the zero lies nearer the code above. Between power-ups the bench clears the model's record of a past CAL, which the model keeps through a supply loss:
+One whole power-up (10 us supply ramp, the SAR logic, 1 MHz clock) for each of 161 offsets of op1 from -8 to +8 sigma (sigma 0.7 mV) at the corner's supply and temperature. The ideal code is the one whose residual offset as the comparator sees it in CAL (op1's offset, the model's v_cal and the trim) is nearest zero; an offset is in the range when that residual changes sign within codes 0 to 63. The final VREF is the model's static value at the code found. A code miss is a search that ends more than 1 LSB from the ideal code in the range, a READY miss a VREF at READY's rise more than 0.5 % from the final VREF; a power-up without READY counts as both. The last column counts final VREFs more than 12 mV from 600 mV, the specification's limit after calibration, over all offsets and within the range. The search keeps a bit while the comparator sees a negative residual, so it ends on the highest code below the residual's zero, one below the ideal code when the zero lies nearer the code above:
 
 | Corner | Cases | In range | Code misses | Worst code error, LSB | Below / above ideal | READY misses | Worst VREF at READY, % | No READY | READY time, us | VREF - 600 mV in range, mV (all) | Beyond 12 mV (in range) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | tt | 161 | 95 (-3.22 to 3.36 mV) | 0 | -1 at -4.5 sigma | 46 / 0 | 0 | -0.0784 at 8 sigma | 0 | 116.5 to 116.5 | 4.27 (-45.6 to 45) | 48 (0) |
 | ss_cold | 161 | 84 (-2.87 to 2.94 mV) | 0 | -1 at -4.1 sigma | 43 / 0 | 0 | -0.0474 at 8 sigma | 0 | 128.5 to 128.5 | 7.09 (-55 to 53.4) | 62 (0) |
-| ff_hot | 161 | 138 (-4.69 to 4.9 mV) | 0 | -1 at -6.7 sigma | 66 / 0 | 0 | -0.438 at 8 sigma | 0 | 110.5 to 110.5 | -4.16 (-18.5 to 13.6) | 7 (0) |
+| ff_hot | 161 | 138 (-4.69 to 4.9 mV) | 0 | -1 at -6.7 sigma | 66 / 0 | 0 | -0.437 at 8 sigma | 0 | 110.5 to 110.5 | -4.16 (-18.5 to 13.6) | 7 (0) |
 
 No case missed the ideal code or the READY band at any corner recorded.
 

@@ -5,6 +5,7 @@
 #   make test                      what CI runs: every signoff configuration, own checks, pending list
 #   make sim BENCH=tc CORNER=tt    one bench at one corner (signoff sim)
 #   make study, make study-mm      the study runs behind the sizes (design notes)
+#   make study-tc                  each device group's share of the TC on mismatch samples
 #   make crossings                 the ranges' crossing corners, outside CI (design notes)
 #   make cosim                     the SAR logic compiled for ngspice's d_cosim (Icarus)
 #   make sar-tb                    the SAR logic's self-checking bench around the model (Icarus)
@@ -25,7 +26,7 @@ BENCH   ?=
 CORNER  ?= tt
 PY      ?= /usr/bin/python3
 
-.PHONY: all demo test sim study study-mm crossings cosim sar-tb reset-tb deps clean layout extract layout-rules core-signoff flow datasheet model-records
+.PHONY: all demo test sim study study-mm study-tc crossings cosim sar-tb reset-tb deps clean layout extract layout-rules core-signoff flow datasheet model-records
 
 all: cosim
 
@@ -70,6 +71,9 @@ study:
 # DR1: each device group's share of sigma(VREF) (kit's per-instance mm_ok)
 study-mm:
 	bash benches/study/mm_groups.sh 20
+
+study-tc:
+	bash benches/study/mm_groups.sh 10 tc
 
 # slow-cold, fast-hot at 1.08 V, and MOS against passives (benches/study/crossings.toml)
 crossings: cosim

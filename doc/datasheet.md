@@ -368,7 +368,7 @@ the SAR bench, the reset test and the flow are met (section 4).
 | Item                              | State |
 |-----------------------------------|-------|
 | vref_sigma                        | Unmet. About 1.34 % after calibration over the samples that gave figures, against the specification's 0.8 %, and 2.97 % before calibration. Signoff gives no figure, because the first runs of 2 of 50 samples stopped on 'timestep too small'. Of their reruns, one gave figures that signoff refuses and one gave none. Three attempts are recorded in the design notes (section 4). With an offset trim alone the row looks out of reach in this architecture. |
-| tc_mismatch                       | Unmet. 10.5 to 103.6 ppm/C on the 8 of 10 mismatch samples that ran, four of them above 60 ppm/C. The other 2 stopped on 'timestep too small'. The trim's drift with temperature on mismatched parts is not closed. |
+| tc_mismatch                       | Unmet. 10.5 to 103.6 ppm/C on the 8 of 10 mismatch samples that ran, four of them above 60 ppm/C. The other 2 stopped on 'timestep too small'. The trim's step at op1's input rises 28 % from 27 to 125 C, so a part calibrated at 27 C drifts in proportion to its code's distance from 32. Three attempts on the trim's temperature law are recorded in the design notes; none was kept. |
 | code_err_mismatch                 | Not judged. The SAR's code equals the DC search's on all 10 samples, but on 3 of them a first run stopped on 'timestep too small'. Their figures come from the rerun, which signoff refuses. |
 | op1 loop gain                     | Open. op1's loop gain at 1 Hz is 53.2 / 83.0 / 41.3 dB at tt / ss_cold / ff_hot, short of the 75 dB planned at tt and ff_hot. No row judges it, and line regulation and PSRR are met at every corner. |
 | noise                             | Stretch goal unmet. 671 to 683 uV over 0.1 Hz to 100 kHz, against 150 uV. The subtraction multiplies the mirrors' noise, and the noise has not been worked on. |

@@ -357,8 +357,8 @@ mismatched part unless the trim current and op1's gm keep their ratio (DR6). In 
 last CI run, 8 of 10 samples ran: 10.5 to 103.6 ppm/C, four above the limit; the
 other two stopped on 'timestep too small' about 20 us into a temperature run's ramp
 (trapezoidal integration; in the run before, four of ten stopped in the 75 to 125 C
-runs). Both stay listed; the drift has had no
-attempt of its own in this release beyond the PTAT tail of DR6.
+runs). Both stay listed. The drift's cause and three attempts on it are in notes
+52 and 53 (third release).
 
 ## 6. Design failures of the third release
 
@@ -422,3 +422,43 @@ attempt of its own in this release beyond the PTAT tail of DR6.
     5.2 mV from 600 mV, the SAR's codes 32 / 31 / 31. At the last two corners the DC
     search's first transient stopped on 'timestep too small' (R3-9) and its rerun
     with Gear gave codes 31 and 32 (code_err 0 and 1).
+52. **Which mismatch spoils the TC (tc_mismatch).** The tc bench on copies of the
+    netlists with the kit's mismatch on one device group only (`make study-tc`,
+    benches/study/mm_groups.sh, 10 samples at tt, 2026-12-26; the kit draws only
+    for devices whose mismatch is on, so the groups compare as spreads, not sample
+    by sample). op1's group (op1, its pair, the trim DAC): 3.6, 110.7, 40.1, 64.5,
+    52.1 ppm/C on the five samples that ran; the subtraction mirror: 4.8 to 31.9
+    ppm/C (9 ran); the PMOS sources: 3.6 to 20.9 ppm/C (6 ran); npn, op2 and
+    resistor groups not run (the study was stopped for the attempts below). The
+    other samples stopped on 'timestep too small' (trapezoidal, R3-9). Cause, from
+    op1 alone at the top's working point at code 32 and -40 / 27 / 125 C (scratch
+    runs of benches/model_op1.inc): the trim's step at op1's input is 95.3 / 106.6 /
+    136.5 uV, because gm1 falls from 92 to 67 uS (the tail's floor from PG keeps it
+    short of PTAT, and the pair leaves weak inversion) while the trim's unit
+    current stays within 8 %. op1's own offset is mostly threshold mismatch and
+    does not follow that law, so a part calibrated at 27 C drifts by the code's
+    distance from 32 times that change: the samples whose codes lay furthest from
+    32 (43 and 38) have the highest TC in the CI run (103.6 and 89.3 ppm/C).
+53. **Three attempts on the trim's temperature law (tc_mismatch).**
+    Attempt 1: op1's floor cut by a PMOS switch once UP rises (the tail PTAT
+    alone in CAL and after), the trim diode at 256 units to keep the LSB. op1
+    alone: gm1 34.9 / 37.6 / 39.1 uS, the trim step within -12 / +5 % of 27 C (old
+    trim DAC). In the whole circuit at tt (bench runs): startup bench 4 of 8 zero
+    states stuck (op1 without authority once UP is high), READY 120.7 us with VREF
+    0.71 % from its final value (row ready_vref missed: op1's gm halved), and the
+    tc run and 8 of its 10 mismatch samples stopped on 'timestep too small'.
+    Reverted.
+    Attempt 2: the tail's PTAT part doubled or quadrupled (MPT 6u/2u, 12u/2u),
+    floor kept. op1 alone: trim step 75.0 / 78.9 / 94.0 uV (+19 % at 125 C) and
+    54.0 / 53.6 / 60.6 uV (+13 %), but at four times the tail op1's systematic
+    current at code 32 reaches -73.5 nA at 125 C (7 LSB), the pair and its diode
+    loads out of headroom. Not taken to the whole circuit: doubling leaves
+    two-thirds of the drift.
+    Attempt 3: the trim's unit current shaped like gm1, a PTAT current from an SG
+    copy taken off the PG copy before the unit mirror (1.5u/200u to 0.15u/50u on
+    NR). op1 alone: the SG copy does not follow PTAT at NR's voltage (39.8 to 32.6
+    nA from 27 to 125 C at 1.5u/200u) and the step is 58.5 / 50.4 / 85.6 uV, worse
+    than without it. Reverted.
+    The row stays listed. The drift follows gm1's law, so a remedy is a tail that
+    is PTAT in CAL without giving up op1's start-up authority, or a trim current
+    derived from gm1 itself (a replica of op1's pair); neither was built.

@@ -462,3 +462,14 @@ runs). Both stay listed. The drift's cause and three attempts on it are in notes
     The row stays listed. The drift follows gm1's law, so a remedy is a tail that
     is PTAT in CAL without giving up op1's start-up authority, or a trim current
     derived from gm1 itself (a replica of op1's pair); neither was built.
+54. **R3-9 once more: damped trapezoidal integration.** ngspice's XMU option
+    below 0.5 damps the trapezoidal rule; at 0.4 it ran the model bench's case of
+    note 45 (code 16, -40 C) where plain trapezoidal stopped. With XMU 0.4 in the
+    tc bench and the DC search, and the SAR transient on trapezoidal with XMU 0.4 in
+    place of Gear (bench runs at tt, 2026-12-26): the tc bench's mismatch samples
+    still stopped on 'timestep too small' in 2 of 10 (other samples than in the
+    CI run), the tran bench's in 1 of 10 (sample 9's DC search) against 3 of 10,
+    and the mc bench's in 1 of 50 against 2 of 50; the nominal figures did not move
+    (READY 116.5 us, VREF 4.55 mV from 600 mV, tc 4.28 ppm/C). Which samples stop
+    changes with the integration rule and its damping, so the stops are not cured,
+    only moved; the change was not kept.

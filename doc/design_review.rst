@@ -191,7 +191,7 @@ figure), *open* (listed in ``signoff/pending``) or *wrong* (the figure that show
        search's resets from a PWL source, one rerun of a stopped SAR deck with the
        other method; every deck stops with an error when its transient ends early
        (design notes 33, 36, 41, 43).
-     - every transient bench. Still open: in the CI run 2 of 50 mc samples, 2 of 10 tc samples and the first runs of 3 of 10 tran samples stopped on 'timestep too small', all at typical on mismatch samples (listed).
+     - every transient bench. Still open: in the CI run 2 of 50 mc samples, 2 of 10 tc samples and the first runs of 3 of 10 tran samples stopped on 'timestep too small', all at typical on mismatch samples (listed). Gear for the model bench (design notes 45); damped trapezoidal integration moved the stops to other samples (design notes 54).
    * - R3-10
      - bench arithmetic untested; two doc folders; long headers; no wire loads
      - minor

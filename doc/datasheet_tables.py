@@ -225,12 +225,12 @@ def results_block(run, corners, rows, figures, awaiting):
                 "%s %s" % (corner, word) for corner, word in zip(row["_corners"], words))
         about = row.get("about", name).replace("|", "\\|")
         table.append([name, about, limit_text(row)] + cells + [row.get("unit", ""), netlist])
-    lines = [
-        "The table below holds signoff's figures from %s (its values.csv). Each row has one "
-        "figure a corner and the netlist that values.csv names. A dash marks a corner outside "
-        "the row's definition, and \"%s\" a row whose bench had not run." % (run, AWAITING_TEXT),
-        "",
-    ]
+    intro = ("The table below holds signoff's figures from %s (its values.csv). Each row has "
+             "one figure a corner and the netlist that values.csv names. A dash marks a corner "
+             "outside the row's definition" % run)
+    if awaiting:
+        intro += ", and \"%s\" a row whose bench had not run" % AWAITING_TEXT
+    lines = [intro + ".", ""]
     lines += markdown_table(["Row", "Parameter", "Limit"] + corners + ["Unit", "Netlist"], table,
                             right=range(3, 3 + len(corners)))
     if missing_sampled:

@@ -29,7 +29,7 @@ offset, then the loop closes and READY rises.
 
 The table below is signoff's own (`spec/table.md`) from `signoff run signoff/wetgap.toml`
 inside `.ci/run` on a clean clone of commit ecf022a, 2026-12-26 (later commits changed
-the model's default parameters, the documents and the pending list). Figures at ss_cold
+the model's default parameters, a study script, the documents and the pending list). Figures at ss_cold
 and ff_hot and on mismatch samples are included; drawn leaves (npn_array, sub_mirror,
 op1_pair) are simulated from their extraction. The same run's `signoff run
 signoff/core.toml` passed (DRC, LVS and one row of each drawn leaf), and the three

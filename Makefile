@@ -17,7 +17,8 @@
 #   make flow                      the SAR logic through the stock OpenROAD flow, build/flow
 #   make datasheet                 doc/datasheet.md's tables and doc/*.png from a signoff run (SPEC_DIR, RUN_NAME)
 #   make model-records             the model's long records at the three corners, doc/model-records.md
-#   make model-records CORNER=tt   at one corner; PARAMS= names a parameter set ({corner} for each corner's)
+#   make model-records CORNER=tt   at one corner; PARAMS= names a parameter set ({corner} for each corner's),
+#                                  RECORDS_RUN= the run it came from
 SHELL   := /bin/bash
 CONFIG  := signoff/wetgap.toml
 BENCHES := $(shell awk '/^\[\[/{b=($$0=="[[bench]]")} b && /^name *=/{gsub(/[" ]/,"",$$0); sub(/name=/,"",$$0); print}' $(CONFIG))
@@ -138,7 +139,7 @@ model-records:
 	@status=0; \
 	printf '%s\n' $(foreach r,$(RECORDS),$(foreach c,$(RECORD_CORNERS),"$(r) $(c)")) \
 	  | xargs -P 2 -L 1 sh -c 'bash model/records.sh --record "$$0" "$$1" $(PARAMS)' || status=1; \
-	$(PY) doc/write_records.py build/records doc/model-records.md || status=1; \
+	$(PY) doc/write_records.py build/records doc/model-records.md $(if $(RECORDS_RUN),"$(RECORDS_RUN)") || status=1; \
 	exit $$status
 
 clean:

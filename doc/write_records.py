@@ -120,8 +120,13 @@ def whole(value):
     return "%d" % round(value)
 
 
+SOURCE_RUN = None    # the run's name, where make model-records is given one
+
+
 def run_name(params, corner):
     """The run a sign-off or bench folder's parameter set came from."""
+    if SOURCE_RUN:
+        return "the model bench's parameters from %s at corner %s" % (SOURCE_RUN, corner)
     parts = params.replace("\\", "/").split("/")
     tail  = ["spec", "model", corner, "model_params.txt"]
     if parts[-4:] == tail and len(parts) > 4:
@@ -328,9 +333,13 @@ def write(found, path):
 
 
 def main(arguments):
-    if len(arguments) != 2:
-        print("write_records: usage: write_records.py RECORDS_DIR OUT_MD", file=sys.stderr)
+    global SOURCE_RUN
+    if len(arguments) not in (2, 3):
+        print("write_records: usage: write_records.py RECORDS_DIR OUT_MD [RUN_NAME]",
+              file=sys.stderr)
         return 2
+    if len(arguments) == 3:
+        SOURCE_RUN = arguments[2]
     try:
         found = collect(arguments[0])
     except Failure as failure:

@@ -53,7 +53,8 @@ XMNR1 NR   NR   VSS VSS sg13_lv_nmos w=2u l=10u
 XMNR2 PBT  NR   VSS VSS sg13_lv_nmos w=2u l=10u
 * diode of 128 units of the unit's own shape: I_u = 0.9 nA (a 48u-wide diode
 * against 1u units gave a third of the ratio drawn, through the narrow-width
-* effect); one LSB moves VREF 2.3 mV at tt
+* effect); one LSB is 0.107 mV at op1's input and moves VREF 2.16 mV at tt (model
+* bench, CI run on commit ecf022a)
 XMPD  PBT  PBT  VDD VDD sg13_lv_pmos w=1u l=8u m=128
 
 * ---- bits ----

@@ -201,6 +201,29 @@ def fit_msb_of_sixteen_units():
     close(params_of(arguments[-1]), "w5", 16.0 * 63.0 / 47.0, 1e-9)
 
 
+def bumped_op1(arguments, bumps):
+    """The fit's op1 table with unit steps except the given ones (code: step)."""
+    path, drive = arguments[arguments.index("--op1") + 1], [0.0]
+    for code in range(63):
+        drive.append(drive[-1] + 8e-9 * bumps.get(code, 1.0))
+    offset = -drive[32]
+    write_table(os.path.basename(path), ["code", "i_src"],
+                [[c, d + offset] for c, d in enumerate(drive)])
+
+
+@case
+def fit_worst_dnl_both_orders():
+    # steps 1.6 and 0.2 against a mean of 62.8/63: DNL +0.6051 and -0.7994
+    arguments = fit_set("bumps_a")
+    bumped_op1(arguments, {10: 1.6, 50: 0.2})
+    Run(["fit"] + arguments).passes().near("trim_dnl_lsb", 1 - 0.2 * 63 / 62.8, 1e-6) \
+        .near("trim_dnl_code", 50, 0)
+    arguments = fit_set("bumps_b")
+    bumped_op1(arguments, {10: 0.2, 50: 1.6})
+    Run(["fit"] + arguments).passes().near("trim_dnl_lsb", 1 - 0.2 * 63 / 62.8, 1e-6) \
+        .near("trim_dnl_code", 10, 0)
+
+
 @case
 def fit_unsettled_run_fails():
     Run(["fit"] + fit_set("unsettled", unsettled=True)).fails("not settled")

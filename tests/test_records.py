@@ -469,6 +469,21 @@ def writer_lists_misses_and_failures():
 
 
 @case
+def writer_names_the_run_given():
+    folder = record_folder("doc_records_named")
+    out = work("doc_named.md")
+    done = subprocess.run([sys.executable, WRITER, folder, out, "the CI run on commit abc1234"],
+                          capture_output=True, text=True)
+    if done.returncode != 0:
+        raise AssertionError("exit %d: %s" % (done.returncode, done.stderr.strip()))
+    text = open(out).read()
+    if "parameters from the CI run on commit abc1234 at corner tt" not in text:
+        raise AssertionError("doc does not name the run given")
+    if "build/runs/model-tt" in text:
+        raise AssertionError("doc names the folder in place of the run given")
+
+
+@case
 def writer_missing_figure_fails():
     folder = record_folder("doc_records_bad")
     path = os.path.join(folder, "tt", "offsets.txt")

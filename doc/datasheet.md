@@ -375,5 +375,5 @@ the SAR bench, the reset test and the flow are met (section 4).
 
 The specification asks for the temperature coefficient, line regulation, PSRR and op1's
 phase margin on the extracted circuit. Only the core's three leaves are drawn, so these
-figures come from the schematic with those leaves extracted. The pending list does not
-hold this item.
+figures come from the schematic with those leaves extracted. The pending list holds
+this item (extracted_rows), and the flow's density waiver (flow_density).

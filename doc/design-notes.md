@@ -380,20 +380,22 @@ runs). Both stay listed. The drift's cause and three attempts on it are in notes
     runs the DC benches' netlist with Gear at reltol 1e-5. R3-9 itself stays open.
 46. **The core's equations left 1.6 mV.** With RF/R2 and the PTAT gain fitted by
     least squares to VREF and V(X) at -40, 27 and 125 C, the model missed the
-    runs by -0.9, +1.6 and -0.6 mV at tt: the ideal equations do not carry the
+    runs by -0.9, +1.6 and -0.6 mV at tt (model bench run at tt, 2026-12-26): the
+    ideal equations do not carry the
     subtraction mirror's ratio or op2's offset over temperature, and an exact
     three-parameter fit of RF/R2, the PTAT gain and an offset is ill-conditioned
     (RF/R2 came out at 0.06). RF/R2 is now the drawn ratio, and the PTAT gain and a
     v_sys(T) of second order go through the three runs.
 47. **VREF is second order in the trim code.** With codes 16 and 48 at each
     temperature, code 32 predicted by a straight line lay 2.2 to 3.6 mV under the
-    calibrated circuit at code 32 (tt and ss_cold): VREF fell 32.5 mV from code 16
+    calibrated circuit at code 32 (model bench runs at tt and ss_cold, 2026-12-26): VREF fell 32.5 mV from code 16
     to 32 and 37.0 mV from 32 to 48 at tt, 27 C. op1's tail follows the bipolar
     current, so the trim's step at op1's input grows as VREF falls. The block runs
     now take three codes (20, 32, 44) a temperature and the model carries a term
     in the square of op1's offset.
 48. **The model's SAR one code low at ff_hot.** op1's block run put the
-    comparator's threshold at code 31.94 where the calibrated circuit kept code 32.
+    comparator's threshold at code 31.94 where the calibrated circuit kept code 32
+    (model bench run at ff_hot, 2026-12-26).
     Two causes. The run sat at the mean of two codes' working points, which, with
     VREF second order in the code, is not code 32's own; and it took op1's current
     from PG with CAL low, which adds the gate current of op1's own PG-side devices
@@ -409,7 +411,10 @@ runs). Both stay listed. The drift's cause and three attempts on it are in notes
 50. **The bare SAR block fails the kit's density rules.** The kit's minimal KLayout
     deck reported its 14 density rules on the flow's GDS, which holds no fill; the
     flow bench runs the deck without density rules, since density belongs to the
-    layout that holds the block.
+    layout that holds the block. The kit's filler script (klayout, filler.py) on
+    the flow's GDS of the CI run on commit ecf022a left all 14 density rules
+    failing, since their windows are larger than the block; the waiver is listed
+    (flow_density).
 51. **Crossing corners on the final design.** `make crossings` (loop, startup and
     tran benches at ff, 125 C, 1.08 V; ss, -40 C, 1.08 V with best-case passives;
     ff, 125 C with worst-case passives; schematic, 2026-12-26; the tran runs of the
@@ -473,3 +478,19 @@ runs). Both stay listed. The drift's cause and three attempts on it are in notes
     (READY 116.5 us, VREF 4.55 mV from 600 mV, tc 4.28 ppm/C). Which samples stop
     changes with the integration rule and its damping, so the stops are not cured,
     only moved; the change was not kept.
+55. **The model kept its CAL flag through a supply loss.** In the records bench,
+    which runs many power-ups in one simulation, a second power-up settled with
+    the after-CAL time constant: VREF at READY 0.6023461 V against 0.6023636 V in a
+    fresh simulation (tt parameters, offset zero). The model now clears the flag
+    when the supply falls below 90 % of its nominal value; the records bench's
+    work-round was removed (test_records, make model-records rerun).
+56. **The SAR ends half an LSB low.** The search keeps a bit while op1 sinks
+    current from O2, so it ends on the highest code below the zero of op1's
+    residual, one code under the nearest in about half the cases (records over 161
+    offsets: 46 / 43 / 66 cases one below, none above, on the parameter sets of the
+    CI run on commit ecf022a); calibrated VREF sits about half an LSB (1.1 mV at tt)
+    high on average. It is within the rows (vref_error 4.6 / 7.0 / 0.6 mV); a
+    half-unit fixed source in the trim DAC would centre it and was not built.
+57. **Icarus 12 rejects the SAR bench.** /usr/bin/iverilog (Icarus 12) does not
+    take the bench's array literal; tb/run.sh uses the Icarus on PATH (13, in
+    /usr/local/bin), prints its version, and fails on a compile error.

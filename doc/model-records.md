@@ -10,9 +10,9 @@ Each corner's records ran on one set of the model's parameters, fitted by the mo
 
 | Corner | Records | Supply, temperature; parameters | sha256 | Commit | Recorded (UTC) |
 |---|---|---|---|---|---|
-| tt | trim, offsets, mismatch | 1.2 V, 27 C; the model bench's parameters from run `build/signoff/wetgap` at corner tt | 6c71579f6fb4 | ce4249524526 | 2026-12-26 |
-| ss_cold | trim, offsets, mismatch | 1.08 V, -40 C; the model bench's parameters from run `build/signoff/wetgap` at corner ss_cold | 5af452d6d403 | ce4249524526 | 2026-12-26 |
-| ff_hot | trim, offsets, mismatch | 1.32 V, 125 C; the model bench's parameters from run `build/signoff/wetgap` at corner ff_hot | f75e735e91a8 | ce4249524526 | 2026-12-26 |
+| tt | trim, offsets, mismatch | 1.2 V, 27 C; the model bench's parameters from the CI run on commit ecf022a (2026-12-26) at corner tt | 6c71579f6fb4 | ce4249524526 | 2026-12-26 |
+| ss_cold | trim, offsets, mismatch | 1.08 V, -40 C; the model bench's parameters from the CI run on commit ecf022a (2026-12-26) at corner ss_cold | 5af452d6d403 | ce4249524526 | 2026-12-26 |
+| ff_hot | trim, offsets, mismatch | 1.32 V, 125 C; the model bench's parameters from the CI run on commit ecf022a (2026-12-26) at corner ff_hot | f75e735e91a8 | ce4249524526 | 2026-12-26 |
 
 ## 2. Trim sweep
 

@@ -73,7 +73,10 @@ figure), *open* (listed in ``signoff/pending``) or *wrong* (the figure that show
    * - DR6
      - trim drifts with temperature on mismatched parts
      - major
-     - op1's tail a PTAT copy (SG), trim unit from PG, so the correction is flat.
+     - op1's tail a PTAT copy (SG), trim unit from PG, so the correction is flat. The
+       floor that the tail keeps from PG for start-up makes the trim's step at op1's
+       input rise 28 % from 27 to 125 C; three attempts on it, none kept (design
+       notes 52, 53).
      - tc bench on 10 mismatch samples (row tc_mismatch): 10.5 to 103.6 ppm/C on 8 of 10 samples, four above 60; 2 stopped (CI run). Open (listed).
    * - DR7
      - idd over 25 uA from the comparator's crowbar current

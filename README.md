@@ -86,8 +86,9 @@ calibration and the SAR's codes over the 50 mismatch samples). The drawn core is
     make test     # the tests, as CI runs them (.ci/run): signoff on every configuration
                   # in signoff/, the project's own checks, the pending list
 
-CI (`.ci/run` on a clean clone, empty HOME, 8 cores): about 36 minutes (2178 s for the
-tests on 2026-12-26, 15 passed, 0 failed), most of it the mismatch runs (50 mc samples,
+CI (`.ci/run` on a clean clone, empty HOME, 8 cores): 36 to 42 minutes (2178 s for the
+tests on commit ecf022a and 2540 s on commit e5e74e6, the last run, 15 passed, 0 failed
+each; the figures of the two runs agree to 0.1 % or better), most of it the mismatch runs (50 mc samples,
 10 tran and 10 tc samples), the corner runs of the DC and model benches, and the
 planted faults' reruns (388 s).
 

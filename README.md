@@ -88,7 +88,7 @@ calibration and the SAR's codes over the 50 mismatch samples). The drawn core is
 
 CI (`.ci/run` on a clean clone, empty HOME, 8 cores): 36 to 42 minutes (2178 s for the
 tests on commit ecf022a and 2540 s on commit e5e74e6, the last run, 15 passed, 0 failed
-each; the figures of the two runs agree to 0.1 % or better), most of it the mismatch runs (50 mc samples,
+each; their figures agree within 1 %, model_match's microvolts within 0.05 uV), most of it the mismatch runs (50 mc samples,
 10 tran and 10 tc samples), the corner runs of the DC and model benches, and the
 planted faults' reruns (388 s).
 

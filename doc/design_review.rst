@@ -193,8 +193,15 @@ figure), *open* (listed in ``signoff/pending``) or *wrong* (the figure that show
      - rshunt of 1 Tohm, selft=0 in the extraction, trapezoidal DC benches, the
        search's resets from a PWL source, one rerun of a stopped SAR deck with the
        other method; every deck stops with an error when its transient ends early
-       (design notes 33, 36, 41, 43).
-     - every transient bench. Still open: in the CI run 2 of 50 mc samples, 2 of 10 tc samples and the first runs of 3 of 10 tran samples stopped on 'timestep too small', all at typical on mismatch samples (listed). Gear for the model bench (design notes 45); damped trapezoidal integration moved the stops to other samples (design notes 54).
+       (design notes 33, 36, 41, 43). The stops that remained all came as the
+       start-up flag switched, with NaN at every node: estimated wire loads of 5 fF
+       on the flag's and op1's logic nets, which were sub-fF (design notes 58).
+     - every transient bench. Bench runs at tt after the wire loads, 2026-12-26: tc
+       (nominal and 10 samples, 99 runs from rest), mc (50 samples) and tran
+       (nominal and 10 samples) ran to their ends with no stop, against 3 or 4 of
+       the 11 tc decks in each of three runs before; damped trapezoidal integration,
+       control inputs at the pins and Sparse 1.3 had only moved the stops (design
+       notes 54, 58). Fixed; the CI run is in the README.
    * - R3-10
      - bench arithmetic untested; two doc folders; long headers; no wire loads
      - minor

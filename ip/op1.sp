@@ -114,4 +114,12 @@ XMC1P COB  CO   VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XMC1N COB  CO   VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMC2P CMP  COB  VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XMC2N CMP  COB  VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* ---- estimated wire loads of the logic nets ----
+* about 5 fF a net (some 50 um of route at 0.1 fF/um, as the top's estimates);
+* without them these were sub-fF nets behind 0.13u inverters (design notes 58)
+Cwcalb CALB VSS 5f
+Cwcrb  CRB  VSS 5f
+Cwen   EN   VSS 5f
+Cwenb  ENB  VSS 5f
+Cwcob  COB  VSS 5f
 .ends op1

@@ -123,4 +123,12 @@ XMD2N UB   UP  VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMCC VDD   PT  VDD VDD sg13_lv_pmos w=2u l=2u
 XMCS VSS   D   VSS VSS sg13_lv_nmos w=2u l=2u
 XMCU VSS   U   VSS VSS sg13_lv_nmos w=2u l=2u
+* ---- estimated wire loads of the flag's logic nets ----
+* Routes of some 30-50 um inside the cell and the gates' own overlap, about 5 fF a
+* net (0.1 fF/um, as the top's estimates); without them UPR and UB were sub-fF
+* nets behind high-gain inverters (design notes 58)
+Cwubr UBR  VSS 5f
+Cwupr UPR  VSS 5f
+Cwup  UP   VSS 5f
+Cwub  UB   VSS 5f
 .ends startup

@@ -494,3 +494,24 @@ runs). Both stay listed. The drift's cause and three attempts on it are in notes
 57. **Icarus 12 rejects the SAR bench.** /usr/bin/iverilog (Icarus 12) does not
     take the bench's array literal; tb/run.sh uses the Icarus on PATH (13, in
     /usr/local/bin), prints its version, and fails on a compile error.
+58. **'timestep too small' at the start-up flag (R3-9).** Seven stopped runs of
+    the tc bench at tt (the nominal deck and mismatch samples, trapezoidal, bench
+    runs of 2026-12-26), each rerun alone, all stopped 18.8 to 21.2 us into a run
+    from rest at one moment: the flag node U rising, UBR at 0.59 to 0.67 V and UPR
+    at the foot of its rise (0.03 V). With ngspice's debug output the solution was
+    NaN at every node, at every step size down to 6.25e-19 s; 100 iterations a
+    time point (itl4) stopped at the same time. Cause: UPR and UB were sub-fF nets
+    behind high-gain inverters (only the gates of a few short devices on them), as
+    were op1's control-logic nets; which device first returned NaN was not found.
+    Not cures, each tried on the whole tc bench (the nominal deck and 10 samples,
+    11 decks of nine runs from rest; a deck ends at its first stop): the control
+    inputs driven at the pins with PWL edges in place of 1 kohm and 20 fF (4 of 11
+    decks stopped, against 3 of 11 before), and that with Sparse 1.3 in place of
+    KLU (4 of 11, one at the same time as under KLU). gmin of 1e-10, 1e-11 or 1e-13
+    let four stopped decks through, as other small changes did, and was not
+    taken. Fix: estimated wire loads of 5 fF on the flag's nets (UBR, UPR, UP, UB)
+    and on op1's logic nets (CALB, CRB, EN, ENB, COB), as the top's estimates give
+    for some 50 um of route; the control inputs and the solver as before. The tc
+    bench at tt then ran all 11 decks to their end (99 runs from rest), tc 4.279
+    ppm/C as before, and tc_mismatch gave a figure on every sample (10.5 to 103.6
+    ppm/C, four above the limit, as in note 52).

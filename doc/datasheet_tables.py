@@ -13,7 +13,8 @@ that run in the datasheet. Rewrites two blocks of the datasheet:
 
     <!-- results: ... -->  ...  <!-- end results -->
         every row of the configuration at every corner, from SPEC_DIR/values.csv,
-        with the netlist that values.csv names
+        with the netlist that values.csv names; a row over mismatch samples with
+        no statistic (every sample must hold it) gives its worst sample
     <!-- mismatch: ... --> ...  <!-- end mismatch -->
         VREF before and after calibration and the SAR's code over the mc bench's
         sample folders (SPEC_DIR/mc/CORNER_sample_N/command.log); op1's offset
@@ -168,6 +169,15 @@ def read_values(path, corners, rows):
         corner = place[0]
         if corner not in row["_corners"]:
             fail("%s: row %s at corner %s, outside its corners" % (what, name, corner))
+        sample = None
+        if per_sample(row):
+            # a row that every sample must hold: signoff gives each sample's figure
+            if len(place) < 3 or place[-2] != "sample":
+                fail("%s: row %s at '%s', expected 'sample N' at its end" % (what, name, where))
+            count = row["samples"]
+            if not re.fullmatch(r"[1-9][0-9]*", place[-1]) or int(place[-1]) > count:
+                fail("%s: row %s at '%s': '%s' is not a sample of 1 to %d" % (what, name, where, place[-1], count))
+            sample, place = int(place[-1]), place[:-2]
         wanted = sorted("%s=%s" % (key, number(point)) for key, point in row.get("at", {}).items())
         got    = sorted("%s=%s" % (part.split("=", 1)[0], number(finite(part.split("=", 1)[1], what)))
                         if "=" in part else part for part in place[1:])
@@ -177,10 +187,47 @@ def read_values(path, corners, rows):
             fail("%s: row %s in '%s', expected '%s'" % (what, name, unit, row.get("unit", "")))
         if netlist not in NETLISTS:
             fail("%s: netlist '%s' is none of %s" % (what, netlist, ", ".join(NETLISTS)))
-        if (name, corner) in figures:
-            fail("%s: row %s at corner %s again" % (what, name, corner))
-        figures[(name, corner)] = (finite(value, "%s, row %s" % (what, name)), netlist)
+        figure = (finite(value, "%s, row %s" % (what, name)), netlist)
+        if sample is None:
+            if (name, corner) in figures:
+                fail("%s: row %s at corner %s again" % (what, name, corner))
+            figures[(name, corner)] = figure
+        else:
+            by_sample = figures.setdefault((name, corner), {})
+            if sample in by_sample:
+                fail("%s: row %s at corner %s, sample %d again" % (what, name, corner, sample))
+            by_sample[sample] = figure
     return figures
+
+
+def per_sample(row):
+    """A row over mismatch samples with no statistic: every sample must hold it."""
+    return "samples" in row and not row.get("statistic")
+
+
+def worst_of(row, by_sample):
+    """The sample's figure furthest to the wrong side: the highest under a lone max, the
+    lowest under a lone min, the furthest from the middle of a range; None if unbounded."""
+    values = [value for value, _ in by_sample.values()]
+    low, high = row.get("min"), row.get("max")
+    if high is not None and low is None:
+        return max(values)
+    if low is not None and high is None:
+        return min(values)
+    if low is not None and high is not None:
+        middle = (low + high) / 2
+        return max(values, key=lambda value: abs(value - middle))
+    return None
+
+
+def sampled_text(row, by_sample):
+    values = [value for value, _ in by_sample.values()]
+    count, ran = row["samples"], len(by_sample)
+    of = ("%d" % ran) if ran == count else ("%d of %d" % (ran, count))
+    worst = worst_of(row, by_sample)
+    if worst is None:
+        return "%s to %s (%s samples)" % (figure_text(min(values)), figure_text(max(values)), of)
+    return "%s (worst of %s)" % (figure_text(worst), of)
 
 
 def figure_text(value):
@@ -215,12 +262,16 @@ def results_block(run, corners, rows, figures, awaiting):
                 cells.append(DASH)
             elif state:
                 cells.append(state)
+            elif per_sample(row):
+                cells.append(sampled_text(row, figures[(name, corner)]))
             else:
                 cells.append(figure_text(figures[(name, corner)][0]))
         if state:
             netlist = ""
         else:
-            words = [figures[(name, corner)][1] for corner in row["_corners"]]
+            words = [sorted({word for _, word in figures[(name, corner)].values()}) if per_sample(row)
+                     else [figures[(name, corner)][1]] for corner in row["_corners"]]
+            words = [", ".join(word) for word in words]
             netlist = words[0] if len(set(words)) == 1 else ", ".join(
                 "%s %s" % (corner, word) for corner, word in zip(row["_corners"], words))
         about = row.get("about", name).replace("|", "\\|")
@@ -230,7 +281,12 @@ def results_block(run, corners, rows, figures, awaiting):
              "outside the row's definition" % run)
     if awaiting:
         intro += ", and \"%s\" a row whose bench had not run" % AWAITING_TEXT
-    lines = [intro + ".", ""]
+    intro += "."
+    if any(per_sample(row) and isinstance(figures.get((row["name"], corner)), dict)
+           for row in rows for corner in row["_corners"]):
+        intro += (" A row that every mismatch sample must hold gives its worst sample, with the "
+                  "number of samples that gave a figure.")
+    lines = [intro, ""]
     lines += markdown_table(["Row", "Parameter", "Limit"] + corners + ["Unit", "Netlist"], table,
                             right=range(3, 3 + len(corners)))
     if missing_sampled:

@@ -19,8 +19,12 @@ Runs named in the table:
 - *bench runs*: ``signoff sim signoff/wetgap.toml BENCH --corner C`` on the
   schematic netlists, one bench and one corner a run, 2026-12-25.
 - *CI run*: ``signoff run signoff/wetgap.toml`` inside ``.ci/run`` on a clean clone
-  of commit ecf022a (extracted leaves where drawn), 2026-12-26; its table is the
-  README's.
+  of commit ecf022a (extracted leaves where drawn), 2026-12-26.
+- *last CI run*: the same on a clean clone of commit 07d360c, with the wire loads
+  of design notes 58, 2026-12-26; its table is the README's. Of the figures marked
+  *CI run*, those of tc, op1's loop gain, READY, idd, the forced-offset codes, the
+  noise densities and the drawn leaves were read again in it and are the same to
+  their printed digits; the others were not read again.
 - *crossings*: ``make crossings`` (``benches/study/crossings.toml``) on the final
   design, 2026-12-26 (design notes 51).
 
@@ -44,7 +48,7 @@ figure), *open* (listed in ``signoff/pending``) or *wrong* (the figure that show
      - major
      - Group shares measured with the kit's ``mm_ok``; areas raised where the loops'
        speed allowed. Open: three attempts recorded (design notes, section 4).
-     - mc bench, 50 samples with the SAR at each (row vref_sigma): 1.34 % over the samples whose runs gave a figure (signoff takes no figure from a set with 2 of 50 missing), 2.97 % before calibration (CI run);
+     - mc bench, 50 samples with the SAR at each (row vref_sigma): 1.38 % over the 50 samples, 2.94 % before calibration; signoff takes no figure, because sample 24's first SAR transient stopped and its figures come from the rerun (last CI run);
        study ``make study-mm``. Open (listed).
    * - DR2
      - tc at 125 C: collector-substrate leakage unbalanced between Q1 and Q2
@@ -63,7 +67,7 @@ figure), *open* (listed in ``signoff/pending``) or *wrong* (the figure that show
      - critical
      - Comparator against the held PG, reset at each bit, powered in CAL only; the
        tran bench prints the SAR's and the DC search's codes.
-     - tran bench (rows code_err, code_err_mismatch): 1 / 0 / 1 LSB at tt / ss_cold / ff_hot, 0 on all 10 samples (CI run; 3 samples listed, see R3-9). Fixed.
+     - tran bench (rows code_err, code_err_mismatch): 1 / 0 / 1 LSB at tt / ss_cold / ff_hot, 0 on all 10 samples (last CI run). Fixed.
    * - DR5
      - ready too slow at ss_cold; SG slewed by a small tail
      - major
@@ -77,7 +81,7 @@ figure), *open* (listed in ``signoff/pending``) or *wrong* (the figure that show
        floor that the tail keeps from PG for start-up makes the trim's step at op1's
        input rise 28 % from 27 to 125 C; three attempts on it, none kept (design
        notes 52, 53).
-     - tc bench on 10 mismatch samples (row tc_mismatch): 10.5 to 103.6 ppm/C on 8 of 10 samples, four above 60; 2 stopped (CI run). Open (listed).
+     - tc bench on 10 mismatch samples (row tc_mismatch): 10.5 to 103.6 ppm/C on all 10 samples, four above 60 (last CI run). Open (listed).
    * - DR7
      - idd over 25 uA from the comparator's crowbar current
      - major
@@ -194,14 +198,17 @@ figure), *open* (listed in ``signoff/pending``) or *wrong* (the figure that show
        search's resets from a PWL source, one rerun of a stopped SAR deck with the
        other method; every deck stops with an error when its transient ends early
        (design notes 33, 36, 41, 43). The stops that remained all came as the
-       start-up flag switched, with NaN at every node: estimated wire loads of 5 fF
+       start-up flag switched, with NaN in the solution: estimated wire loads of 5 fF
        on the flag's and op1's logic nets, which were sub-fF (design notes 58).
      - every transient bench. Bench runs at tt after the wire loads, 2026-12-26: tc
        (nominal and 10 samples, 99 runs from rest), mc (50 samples) and tran
        (nominal and 10 samples) ran to their ends with no stop, against 3 or 4 of
        the 11 tc decks in each of three runs before; damped trapezoidal integration,
        control inputs at the pins and Sparse 1.3 had only moved the stops (design
-       notes 54, 58). Fixed; the CI run is in the README.
+       notes 54, 58). In the last CI run every DC bench and every tran and tc run
+       ran to its end; one of the 50 mc samples (24) still stopped in its SAR
+       transient as the flag switched, and signoff takes no figure from its rerun.
+       Reduced, not closed (vref_sigma listed).
    * - R3-10
      - bench arithmetic untested; two doc folders; long headers; no wire loads
      - minor

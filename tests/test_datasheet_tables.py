@@ -52,8 +52,8 @@ class Copy:
             raise AssertionError("case set-up: '%s' not in %s" % (old, "/".join(parts)))
         self.write(text.replace(old, new, 1), *parts)
 
-    def run(self, awaiting=("model_match",), extra=(), run=RUN, lsb=LSB_UV):
-        arguments = [self.folder, "--run", run, "--trim-lsb-uv", lsb, "--config", CONFIG,
+    def run(self, awaiting=("model_match",), extra=(), run=RUN, lsb=LSB_UV, config=CONFIG):
+        arguments = [self.folder, "--run", run, "--trim-lsb-uv", lsb, "--config", config,
                      "--datasheet", self.datasheet]
         for name in awaiting:
             arguments += ["--awaiting", name]
@@ -233,6 +233,91 @@ def rerun_is_the_same_file():
     for text in ("Text before the results.", "Text between the blocks.", "Text after the blocks."):
         if first.count(text) != 1:
             raise AssertionError("'%s' appears %d times" % (text, first.count(text)))
+
+
+# ------------------------------------------------------------------------------
+# Rows that every mismatch sample must hold: signoff gives each sample's figure
+# ------------------------------------------------------------------------------
+SAMPLED_ROWS = """
+[[spec]]
+name = "tc_mm"
+figure = "tc.tc_ppm"
+max = 60
+unit = "ppm/C"
+samples = 3
+corners = ["tt"]
+at = {vdd = 1.2}
+about = "TC on mismatch samples"
+
+[[spec]]
+name = "psrr_mm"
+figure = "psrr.psrr_db"
+min = 45
+unit = "dB"
+samples = 3
+corners = ["tt"]
+about = "PSRR on mismatch samples"
+
+[[spec]]
+name = "rv_mm"
+figure = "tran.vref_ready_err_pct"
+min = -0.5
+max = 0.5
+unit = "%"
+samples = 3
+corners = ["tt"]
+about = "VREF at READY on mismatch samples"
+"""
+
+SAMPLED_VALUES = ["tc_mm,tt vdd=1.2 sample 1,10.5,ppm/C,schematic",
+                  "tc_mm,tt vdd=1.2 sample 2,103.6,ppm/C,schematic",
+                  "tc_mm,tt vdd=1.2 sample 3,62.2,ppm/C,schematic",
+                  "psrr_mm,tt sample 1,58,dB,schematic",
+                  "psrr_mm,tt sample 2,47.5,dB,schematic",
+                  "psrr_mm,tt sample 3,61,dB,schematic",
+                  "rv_mm,tt sample 1,-0.03,%,schematic",
+                  "rv_mm,tt sample 2,0.12,%,schematic",
+                  "rv_mm,tt sample 3,-0.2,%,schematic"]
+
+
+def sampled_copy(name, lines=SAMPLED_VALUES):
+    copy = Copy(name)
+    copy.write(copy.text("config.toml") + SAMPLED_ROWS, "config.toml")
+    copy.write(copy.text("values.csv") + "\n".join(lines) + "\n", "values.csv")
+    return copy
+
+
+@case
+def sampled_rows_give_their_worst_sample_in_both_orders():
+    """Highest under a max, lowest under a min, furthest from the middle of a range."""
+    for name, lines in (("sampled_forward", SAMPLED_VALUES), ("sampled_reverse", SAMPLED_VALUES[::-1])):
+        copy = sampled_copy(name, lines)
+        result = copy.run(config=copy.path("config.toml")).passes()
+        result.row("tc_mm", "103.6 (worst of 3)", DASH, DASH, "ppm/C", "schematic")
+        result.row("psrr_mm", "47.5 (worst of 3)", DASH, DASH, "dB", "schematic")
+        result.row("rv_mm", "-0.2 (worst of 3)", DASH, DASH, "%", "schematic")
+        result.says("gives its worst sample, with the number of samples that gave a figure")
+
+
+@case
+def sampled_row_counts_the_samples_that_ran():
+    lines = [line for line in SAMPLED_VALUES if not line.startswith("tc_mm,tt vdd=1.2 sample 2,")]
+    copy = sampled_copy("sampled_short", lines)
+    copy.run(config=copy.path("config.toml")).passes().row(
+        "tc_mm", "62.2 (worst of 2 of 3)", DASH, DASH, "ppm/C", "schematic")
+
+
+@case
+def garbled_sample_lines_fail():
+    for index, (old, new, reason) in enumerate((
+            ("tc_mm,tt vdd=1.2 sample 2,", "tc_mm,tt vdd=1.2 sample 4,", "'4' is not a sample of 1 to 3"),
+            ("tc_mm,tt vdd=1.2 sample 2,", "tc_mm,tt vdd=1.2 sample 0,", "'0' is not a sample of 1 to 3"),
+            ("tc_mm,tt vdd=1.2 sample 2,", "tc_mm,tt vdd=1.2 sample x,", "'x' is not a sample of 1 to 3"),
+            ("tc_mm,tt vdd=1.2 sample 2,", "tc_mm,tt vdd=1.2,", "expected 'sample N' at its end"),
+            ("tc_mm,tt vdd=1.2 sample 2,", "tc_mm,tt vdd=1.2 sample 1,", "sample 1 again"),
+            ("tc_mm,tt vdd=1.2 sample 2,", "tc_mm,tt vdd=1.08 sample 2,", "expected its point vdd=1.2"))):
+        copy = sampled_copy("sample_line_%d" % index, [line.replace(old, new) for line in SAMPLED_VALUES])
+        copy.run(config=copy.path("config.toml")).fails(reason)
 
 
 # ------------------------------------------------------------------------------

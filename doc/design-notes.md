@@ -498,9 +498,10 @@ runs). Both stay listed. The drift's cause and three attempts on it are in notes
     the tc bench at tt (the nominal deck and mismatch samples, trapezoidal, bench
     runs of 2026-12-26), each rerun alone, all stopped 18.8 to 21.2 us into a run
     from rest at one moment: the flag node U rising, UBR at 0.59 to 0.67 V and UPR
-    at the foot of its rise (0.03 V). With ngspice's debug output the solution was
-    NaN at every node, at every step size down to 6.25e-19 s; 100 iterations a
-    time point (itl4) stopped at the same time. Cause: UPR and UB were sub-fF nets
+    at the foot of its rise (0.03 V). In one of them (the nominal deck's 75 C run),
+    ngspice's debug output read NaN at PG on every try down to a step of 6.25e-19
+    s, and every device's operating point read NaN after the stop; 100 iterations
+    a time point (itl4) stopped at the same time. Likely cause: UPR and UB were sub-fF nets
     behind high-gain inverters (only the gates of a few short devices on them), as
     were op1's control-logic nets; which device first returned NaN was not found.
     Not cures, each tried on the whole tc bench (the nominal deck and 10 samples,
@@ -514,4 +515,14 @@ runs). Both stay listed. The drift's cause and three attempts on it are in notes
     for some 50 um of route; the control inputs and the solver as before. The tc
     bench at tt then ran all 11 decks to their end (99 runs from rest), tc 4.279
     ppm/C as before, and tc_mismatch gave a figure on every sample (10.5 to 103.6
-    ppm/C, four above the limit, as in note 52).
+    ppm/C, four above the limit, as in note 52); the mc bench (50 samples) and the
+    tran bench (nominal and 10 samples) at tt also ran with no stop (bench runs).
+    In the CI run on commit 07d360c
+    every DC, tc and tran run ran to its end, but mc sample 24 stopped at 19.14 us
+    in its SAR transient (Gear), again as the flag switched (UBR at 0.51 V, UPR at
+    0.12 V); its figures come from the bench's rerun, which signoff refuses, so
+    vref_sigma has no figure there. Rerun alone, that deck stopped at the same
+    time; 5 fF more on ND, 20 fF on UPR, or UBD's MOS capacitor drawn as an ideal
+    one each let it through, as any small change did (note 54). The sub-fF nets
+    were one cause; whatever else makes NaN at that edge was not found. R3-9 stays
+    open.

@@ -207,8 +207,8 @@ figure), *open* (listed in ``signoff/pending``) or *wrong* (the figure that show
        control inputs at the pins and Sparse 1.3 had only moved the stops (design
        notes 54, 58). In the last CI run every DC bench and every tran and tc run
        ran to its end; one of the 50 mc samples (24) still stopped in its SAR
-       transient as the flag switched, and signoff takes no figure from its rerun.
-       Reduced, not closed (vref_sigma listed).
+       transient as the flag switched, and signoff takes no figure from its rerun;
+       in the CI run on commit e424070 no run stopped. Reduced, not closed.
    * - R3-10
      - bench arithmetic untested; two doc folders; long headers; no wire loads
      - minor

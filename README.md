@@ -35,7 +35,10 @@ op1_pair) are simulated from their extraction. The same run's `signoff run
 signoff/core.toml` passed (DRC, LVS and one row of each drawn leaf), and the three
 planted faults (op2_rd_small, trim_msb_16, sar_polarity) were each caught through their
 row's figure. In that run one of the 50 mc samples (sample 24) stopped on 'timestep too
-small' in its SAR transient, so signoff gives VREF's sigma no figure (design notes 58).
+small' in its SAR transient, so signoff gives VREF's sigma no figure (design notes 58);
+in the CI run on commit e424070 (documents and the datasheet's table script changed) no
+run stopped, vref_sigma read 1.38 % (missed, listed), and the other figures agree with
+the table's within 0.1 %, but for model_match's microvolts (worst 19.5 against 20.0 uV).
 Every open item is in `signoff/pending` with its reason; the datasheet
 (`doc/datasheet.md`) states every figure with its corner and run, the design notes
 (`doc/design-notes.md`) hold the attempts behind each open row, and the review table
@@ -89,7 +92,7 @@ calibration and the SAR's codes over the 50 mismatch samples). The drawn core is
                   # in signoff/, the project's own checks, the pending list
 
 CI (`.ci/run` on a clean clone, empty HOME, 8 cores): about 43 minutes (2584 s for the
-tests on commit 07d360c, 15 passed, 0 failed), most of it the mismatch runs (50 mc
+tests on commit 07d360c and 2706 s on commit e424070, 15 passed, 0 failed each), most of it the mismatch runs (50 mc
 samples, 10 tran and 10 tc samples), the corner runs of the DC and model benches, and
 the planted faults' reruns.
 

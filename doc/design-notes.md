@@ -524,5 +524,5 @@ runs). Both stay listed. The drift's cause and three attempts on it are in notes
     vref_sigma has no figure there. Rerun alone, that deck stopped at the same
     time; 5 fF more on ND, 20 fF on UPR, or UBD's MOS capacitor drawn as an ideal
     one each let it through, as any small change did (note 54). The sub-fF nets
-    were one cause; whatever else makes NaN at that edge was not found. R3-9 stays
-    open.
+    were one cause; whatever else makes NaN at that edge was not found. In the CI
+    run on commit e424070 (documents changed only) no run stopped. R3-9 stays open.

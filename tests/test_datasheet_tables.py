@@ -300,6 +300,26 @@ def sampled_rows_give_their_worst_sample_in_both_orders():
 
 
 @case
+def unbounded_sampled_row_gives_its_range_in_both_orders():
+    rows = SAMPLED_ROWS + """
+[[spec]]
+name = "code_mm"
+figure = "tran.code"
+unit = "LSB"
+samples = 3
+corners = ["tt"]
+about = "SAR code on mismatch samples, reported"
+"""
+    lines = ["code_mm,tt sample 1,31,LSB,schematic", "code_mm,tt sample 2,20,LSB,schematic",
+             "code_mm,tt sample 3,46,LSB,schematic"]
+    for name, order in (("range_forward", lines), ("range_reverse", lines[::-1])):
+        copy = sampled_copy(name, SAMPLED_VALUES + order)
+        copy.write(copy.text("config.toml") + rows[len(SAMPLED_ROWS):], "config.toml")
+        copy.run(config=copy.path("config.toml")).passes().row(
+            "code_mm", "20 to 46 (3 samples)", DASH, DASH, "LSB", "schematic")
+
+
+@case
 def sampled_row_counts_the_samples_that_ran():
     lines = [line for line in SAMPLED_VALUES if not line.startswith("tc_mm,tt vdd=1.2 sample 2,")]
     copy = sampled_copy("sampled_short", lines)

@@ -370,6 +370,7 @@ the SAR bench, the reset test and the flow are met (section 4).
 | vref_sigma                        | Unmet. 1.38 % after calibration over the 50 samples, against the specification's 0.8 %, and 2.94 % before calibration (section 5). Signoff gives no figure, because the first run of sample 24 stopped on 'timestep too small' in its SAR transient; its figures come from the bench's rerun with the other integration method, which signoff refuses. Three attempts are recorded in the design notes (section 4). With an offset trim alone the row looks out of reach in this architecture. |
 | tc_mismatch                       | Unmet. 10.5 to 103.6 ppm/C on the 10 mismatch samples, four of them above 60 ppm/C. The trim's step at op1's input rises 28 % from 27 to 125 C, so a part calibrated at 27 C drifts in proportion to its code's distance from 32. Three attempts on the trim's temperature law are recorded in the design notes; none was kept. |
 | op1 loop gain                     | Open. op1's loop gain at 1 Hz is 53.2 / 83.0 / 41.3 dB at tt / ss_cold / ff_hot, short of the 75 dB planned at tt and ff_hot. No row judges it, and line regulation and PSRR are met at every corner. |
+| transient stops (R3-9)            | Open. Runs from rest still stop on 'timestep too small' now and then at the start-up flag's edge: 1 of about 200 SAR transients after the wire loads of design notes 58 (mc sample 24 in the CI run on commit 07d360c, none in the run on commit e424070). A stopped run gives no figure. |
 | noise                             | Stretch goal unmet. 671 to 683 uV over 0.1 Hz to 100 kHz, against 150 uV. The subtraction multiplies the mirrors' noise, and the noise has not been worked on. |
 
 The specification asks for the temperature coefficient, line regulation, PSRR and op1's

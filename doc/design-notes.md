@@ -284,7 +284,8 @@ npn array 0.52 %, op2 0.42 %, resistors 0.38 %. Attempts:
 2. The second release's circuit, with the SAR at each sample: 1.52 % calibrated,
    3.36 % before calibration, over 10 samples of the tran bench at tt (bench run);
    after design note 42, about 1.34 % calibrated and 2.97 % before calibration over
-   the mc bench's samples (last CI run; 2 of 50 stopped, so the row has no figure).
+   the mc bench's samples (CI run on commit ecf022a; 2 of 50 stopped, so the row had no
+   figure); 1.38 % and 2.94 % over all 50 (CI run on commit e424070, after note 58).
 3. MP at 8192 um2 and op2's pair four times larger (scratch runs): PG's and the taps'
    capacitance slowed both loops, READY came at 190 us at tt and several runs had
    not settled at the end; reverted.
@@ -354,10 +355,11 @@ looks out of reach in this architecture; it stays listed with its figure.
 **tc_mismatch (60 ppm/C on mismatch samples at tt).** With the trim nulling op1's
 offset at the calibration temperature, the correction drifts with temperature on a
 mismatched part unless the trim current and op1's gm keep their ratio (DR6). In the
-last CI run, 8 of 10 samples ran: 10.5 to 103.6 ppm/C, four above the limit; the
-other two stopped on 'timestep too small' about 20 us into a temperature run's ramp
-(trapezoidal integration; in the run before, four of ten stopped in the 75 to 125 C
-runs). Both stay listed. The drift's cause and three attempts on it are in notes
+CI run on commit ecf022a, 8 of 10 samples ran: 10.5 to 103.6 ppm/C, four above the
+limit; the other two stopped on 'timestep too small' about 20 us into a temperature
+run's ramp (trapezoidal integration; in the run before, four of ten stopped in the 75
+to 125 C runs). After note 58 all 10 ran (CI runs on commits 07d360c and e424070):
+10.5 to 103.6 ppm/C, four above the limit. The row stays listed. The drift's cause and three attempts on it are in notes
 52 and 53 (third release).
 
 ## 6. Design failures of the third release

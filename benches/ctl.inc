@@ -13,6 +13,17 @@
 * ---- supply: the specification's 10 us ramp
 Vdd   VDD    0    pwl(0 {supply_start*vdd} 10u {vdd}) dc {vdd}
 
+* ---- step limit while the start-up flag switches
+* Vbrk drives nothing: its corners, every 0.1 us from 2 to 62 us, are breakpoints,
+* which keep a run's steps within 0.1 us while the flag switches (UPR, then UP:
+* 17 to 38 us into a run from rest over the corners, earlier from a start at full
+* supply). With steps of 0.2 to 0.5 us the flag's inverters switched within one
+* step, Newton's iterates left the rails, the retries started from them, and a run
+* stopped on 'timestep too small' now and then (design notes 59). A 0.1 us tmax
+* over the whole run did the same at twice the run's time.
+Vbrk  BRK    0    pulse(0 1m 2u 0.1u 0.1u 0.1u 0.4u 150)
+Rbrk  BRK    0    1meg
+
 * ---- control inputs, static levels
 * 1 kohm and 20 fF, as the logic's outputs see in the tran bench (5 pF, a 5 ns
 * edge, rang under trapezoidal integration and stopped the benches)

@@ -528,3 +528,44 @@ to 125 C runs). After note 58 all 10 ran (CI runs on commits 07d360c and e424070
     one each let it through, as any small change did (note 54). The sub-fF nets
     were one cause; whatever else makes NaN at that edge was not found. In the CI
     run on commit e424070 (documents changed only) no run stopped. R3-9 stays open.
+59. **R3-9's cause: a failed time step poisons its retries.** A scratch wrapper
+    around the kit's PSP library (it passes each call of the OSDI descriptor on and
+    reports the first instance whose currents come back non-finite, and counts the
+    time points whose Newton iterations did not converge; run here, not part of
+    the project) was run on mc sample 24's SAR transient, the deck of note 58, on
+    2026-12-26. The chain: at 19.14 us UBR crossed XMIU2's threshold, and in a 2.3
+    ns step UPR's iterates swung past the rails (0.17 to 2.3 V, E to 4.1 V, ND to
+    1.1 V); the step failed after 100 iterations. ngspice then retries an eighth of
+    the step from the failed step's last iterate. The kit's bipolars (built-in
+    VBIC) predict their own start from their stored states, but the PSP devices,
+    loaded through OSDI, evaluate that iterate as it stands, so each retry began
+    further off; the threshold stack's weakly tied nodes (NR1 to NR3) ran to 1e13
+    V, XMNR2 was the first device to return NaN, and every later retry began at
+    NaN, down to a step of 1e-19 s. Counted in the SAR transient at tt on 15
+    mismatch samples (1 to 8 and 20 to 26), the flag's edge failed to converge
+    once or twice in 12 of them, sample 24 for good; the calibration's clock edges
+    failed 10 to 20 times a run in op1's logic gates and recovered every time,
+    since their nodes are driven ones that the next iterate corrects. Fix: the
+    kit's smallest MIM capacitor (7u x 7u, about 73 fF) on UPR, which slows its
+    edge to some 20 ns; UP's delay is microseconds. On 13 of those samples rerun
+    with it (1 to 8, 20 to 22, 24, 26), the flag's edge converged every time (no
+    failure between 10 and 30 us) and sample 24 ran to its end; the calibration's
+    failures stayed (9 to 18 a run). The same capacitor on COB as well cut those
+    only from about 14 to 11 a run (five samples) and was not kept. With the
+    capacitor, the mc bench at tt (50 samples) ran to its end (vref_sigma 1.379 %,
+    as before), as did the tc bench at tt (nominal and 10 samples, 99 runs; tc
+    4.279 ppm/C, tc_mismatch 10.5 to 103.6 ppm/C, as before), but the tran bench's
+    DC search on sample 1 stopped at 18.9 us (bench runs, 2026-12-26). The DC
+    benches' transients from rest step up to 0.5 us (trapezoidal), and counted as
+    above, their flag failed to converge 3 to 6 times a run at the raw edge and at
+    UP's (19 to 27 us), in 4 of 4 decks; 73 fF on UP and UB as well still left 1 to
+    3 a run (8 decks), and Gear 1 or 2 (4 decks). A 0.1 us tmax left none (4
+    decks) at twice the run's time (51 to 110 s). Fix: breakpoints every 0.1 us
+    from 2 to 62 us, the corners of a pulse source that drives nothing
+    (benches/ctl.inc), which keep the steps within 0.1 us while the flag switches.
+    Tried from 12 to 60 us first: no failure in the window (4 decks) at 71 to 79 s
+    a run; corners every 0.2 us still left one in 2 of 8 decks. As kept, from 2 to
+    62 us (a start at full supply switches the flag earlier): no failure from 0 to
+    60 us on 4 decks (samples 1, 8, 9 and 10, sample 1 being the deck that had
+    stopped), 83 to 85 s a run, where the supply ramp had also failed 3 times a
+    run. The SAR transient steps at most 0.1 us already and keeps its own sources.

@@ -14,14 +14,14 @@
 Vdd   VDD    0    pwl(0 {supply_start*vdd} 10u {vdd}) dc {vdd}
 
 * ---- step limit while the start-up flag switches
-* Vbrk drives nothing: its corners, every 0.1 us from 2 to 62 us, are breakpoints,
-* which keep a run's steps within 0.1 us while the flag switches (UPR, then UP:
-* 17 to 38 us into a run from rest over the corners, earlier from a start at full
+* Vbrk drives nothing: its corners, every 0.2 us from 2 to 46 us, are breakpoints,
+* which keep a run's steps under 0.1 us while the flag switches (UPR, then UP: 17
+* to 38 us into a run from rest over the corners, earlier from a start at full
 * supply). With steps of 0.2 to 0.5 us the flag's inverters switched within one
 * step, Newton's iterates left the rails, the retries started from them, and a run
 * stopped on 'timestep too small' now and then (design notes 59). A 0.1 us tmax
 * over the whole run did the same at twice the run's time.
-Vbrk  BRK    0    pulse(0 1m 2u 0.1u 0.1u 0.1u 0.4u 150)
+Vbrk  BRK    0    pulse(0 1m 2u 0.2u 0.2u 0.2u 0.8u 55)
 Rbrk  BRK    0    1meg
 
 * ---- control inputs, static levels

@@ -131,13 +131,17 @@ Cwubr UBR  VSS 5f
 Cwupr UPR  VSS 5f
 Cwup  UP   VSS 5f
 Cwub  UB   VSS 5f
-* ---- raw flag's edge ----
-* The kit's smallest MIM capacitor (7u x 7u, about 73 fF) slows UPR's edge to
-* some 20 ns, which UP's microseconds of delay do not feel. With 5 fF, UPR
-* swung rail to rail within one time step as UBR crossed XMIU2's threshold;
-* Newton's iterates then left the rails, and a retried step starts from the
-* failed one's last iterate, which the kit's PSP devices evaluate as it stands:
-* the iterates reached the threshold stack and PSP returned NaN (design
-* notes 59). To VSS, so that it also holds UPR low while the supply ramps.
+* ---- the flag's edges ----
+* The kit's smallest MIM capacitor (7u x 7u, about 73 fF) on each net that turns
+* a slow ramp into an edge: UPR (after UBR), UP (after UBD) and UB: against the
+* inverters' few uA, edges of some 10 to 30 ns (estimate), which UP's microseconds
+* of delay do not feel. With 5 fF they swung rail to rail within one time step;
+* Newton's iterates then left the rails, a retried step starts from the failed
+* one's last iterate, which the kit's PSP devices evaluate as it stands, and the
+* iterates ran away into the threshold stack, where PSP returned NaN (design
+* notes 59). UPR and UP to VSS, UB to VDD: each holds its net where it starts
+* while the supply ramps.
 XCupr UPR  VSS cap_cmim w=7u l=7u
+XCup  UP   VSS cap_cmim w=7u l=7u
+XCub  UB   VDD cap_cmim w=7u l=7u
 .ends startup

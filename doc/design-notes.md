@@ -545,7 +545,7 @@ to 125 C runs). After note 58 all 10 ran (CI runs on commits 07d360c and e424070
     mismatch samples (1 to 8 and 20 to 26), the flag's edge failed to converge
     once or twice in 12 of them, sample 24 for good; the calibration's clock edges
     failed 10 to 20 times a run in op1's logic gates and recovered every time,
-    since their nodes are driven ones that the next iterate corrects. Fix: the
+    since their nodes are driven ones that the next iterate corrects. First fix: the
     kit's smallest MIM capacitor (7u x 7u, about 73 fF) on UPR, which slows its
     edge to some 20 ns; UP's delay is microseconds. On 13 of those samples rerun
     with it (1 to 8, 20 to 22, 24, 26), the flag's edge converged every time (no
@@ -556,16 +556,20 @@ to 125 C runs). After note 58 all 10 ran (CI runs on commits 07d360c and e424070
     as before), as did the tc bench at tt (nominal and 10 samples, 99 runs; tc
     4.279 ppm/C, tc_mismatch 10.5 to 103.6 ppm/C, as before), but the tran bench's
     DC search on sample 1 stopped at 18.9 us (bench runs, 2026-12-26). The DC
-    benches' transients from rest step up to 0.5 us (trapezoidal), and counted as
-    above, their flag failed to converge 3 to 6 times a run at the raw edge and at
-    UP's (19 to 27 us), in 4 of 4 decks; 73 fF on UP and UB as well still left 1 to
-    3 a run (8 decks), and Gear 1 or 2 (4 decks). A 0.1 us tmax left none (4
-    decks) at twice the run's time (51 to 110 s). Fix: breakpoints every 0.1 us
-    from 2 to 62 us, the corners of a pulse source that drives nothing
-    (benches/ctl.inc), which keep the steps within 0.1 us while the flag switches.
-    Tried from 12 to 60 us first: no failure in the window (4 decks) at 71 to 79 s
-    a run; corners every 0.2 us still left one in 2 of 8 decks. As kept, from 2 to
-    62 us (a start at full supply switches the flag earlier): no failure from 0 to
-    60 us on 4 decks (samples 1, 8, 9 and 10, sample 1 being the deck that had
-    stopped), 83 to 85 s a run, where the supply ramp had also failed 3 times a
-    run. The SAR transient steps at most 0.1 us already and keeps its own sources.
+    benches' transients from rest step up to 0.5 us (trapezoidal); counted as
+    above, their flag failed to converge 3 to 6 times a run, at UPR's edge and at
+    UP's (19 to 27 us at tt), in 4 of 4 decks of the DC search. Tried, each on 4 to
+    8 of those decks: 73 fF on UP and UB as well (1 to 3 failures a run left), Gear
+    (1 or 2), a 0.1 us tmax (none, at twice the run's time), breakpoints every 0.1
+    us from 12 to 60 us from a pulse source that drives nothing (none, 1.5 times),
+    the same every 0.2 us (one failure in 2 of 8 decks, at UP's edge), and a
+    damped sine on a capacitor to bound the steps through the truncation error
+    (no effect at trtol 7). Kept: the MIM capacitor on UPR, UP and UB (ip/startup.sp)
+    and breakpoints every 0.2 us from 2 to 46 us (benches/ctl.inc; the tran bench's
+    UP rose at 38 us at ss_cold in the CI run on commit a4bfa46, and a start at full
+    supply switches the flag earlier). On 6 decks (the nominal one and samples 1, 2,
+    3, 8, 9; sample 1 being the one that had stopped) no step failed to converge
+    from 0 to 60 us, where the supply ramp had also failed three times a run, at
+    about 1.3 times the steps of a run (4000 against 3150). The SAR transient steps
+    at most 0.1 us already and keeps its own sources. The benches' time-outs in
+    signoff/wetgap.toml were raised to match.

@@ -28,6 +28,7 @@ or garbled (a file, a row, a corner, a value, a marker) exits 1 with one line
 on stderr, and the datasheet is left as it was.
 """
 import argparse
+import csv
 import math
 import os
 import re
@@ -151,19 +152,24 @@ def read_values(path, corners, rows):
             lines = handle.read().splitlines()
     except OSError as error:
         fail("cannot read %s (%s)" % (path, error.strerror))
-    if not lines or lines[0].split(",") != HEADER:
+    # a field with a comma comes quoted (a spread row's place: "tt, sigma/mean of 50 samples")
+    try:
+        records = list(csv.reader(lines, strict=True))
+    except csv.Error as error:
+        fail("%s: not CSV (%s)" % (path, error))
+    if not records or records[0] != HEADER:
         fail("%s: first line is not '%s'" % (path, ",".join(HEADER)))
     figures = {}
-    for line_number, line in enumerate(lines[1:], start=2):
+    for line_number, fields in enumerate(records[1:], start=2):
         what   = "%s line %d" % (os.path.basename(path), line_number)
-        fields = line.split(",")
         if len(fields) != len(HEADER):
             fail("%s: %d fields, expected %d" % (what, len(fields), len(HEADER)))
         name, where, value, unit, netlist = fields
         row = by_name.get(name)
         if row is None:
             fail("%s: row '%s' is in no row of the configuration" % (what, name))
-        place = where.split()
+        # the place is the corner and the row's points; after a comma, what a spread row spreads over
+        place = where.split(",", 1)[0].split()
         if not place or place[0] not in corners:
             fail("%s: row %s at '%s', which names no corner" % (what, name, where))
         corner = place[0]

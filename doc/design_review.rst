@@ -20,11 +20,17 @@ Runs named in the table:
   schematic netlists, one bench and one corner a run, 2026-12-25.
 - *CI run*: ``signoff run signoff/wetgap.toml`` inside ``.ci/run`` on a clean clone
   of commit ecf022a (extracted leaves where drawn), 2026-12-26.
-- *last CI run*: the same on a clean clone of commit 07d360c, with the wire loads
-  of design notes 58, 2026-12-26; its table is the README's. Of the figures marked
-  *CI run*, those of tc, op1's loop gain, READY, idd, the forced-offset codes, the
-  noise densities and the drawn leaves were read again in it and are the same to
-  their printed digits; the others were not read again.
+- *last CI run*: the same on a clean clone of commit faa2965, with the flag's
+  capacitors and the DC benches' breakpoints of design notes 59, 2026-12-26; its
+  table is the README's. Its values.csv agrees with that of the run on commit
+  07d360c within 0.1 % but for READY at ss_cold, with and without the forced
+  offsets (128.5 to 129.5 us, one clock later), VREF at READY's edge (rows
+  ready_vref and ready_vref_offset_hi and _lo, within 5 %), trim_dnl (within
+  0.5 %) and model_match's microvolts (within 16 %); vref_sigma and
+  vref_sigma_uncal had no figure there. Of the figures marked *CI run*, those of tc, op1's loop gain, READY, idd,
+  the forced-offset codes, the noise densities and the drawn leaves were read
+  again in the run on commit 07d360c and are the same to their printed digits; the
+  others were not read again.
 - *crossings*: ``make crossings`` (``benches/study/crossings.toml``) on the final
   design, 2026-12-26 (design notes 51).
 
@@ -48,7 +54,7 @@ figure), *open* (listed in ``signoff/pending``) or *wrong* (the figure that show
      - major
      - Group shares measured with the kit's ``mm_ok``; areas raised where the loops'
        speed allowed. Open: three attempts recorded (design notes, section 4).
-     - mc bench, 50 samples with the SAR at each (row vref_sigma): 1.38 % over the 50 samples, 2.94 % before calibration; signoff takes no figure, because sample 24's first SAR transient stopped and its figures come from the rerun (last CI run);
+     - mc bench, 50 samples with the SAR at each (row vref_sigma): 1.38 % over the 50 samples, 2.98 % before calibration (last CI run);
        study ``make study-mm``. Open (listed).
    * - DR2
      - tc at 125 C: collector-substrate leakage unbalanced between Q1 and Q2
@@ -197,18 +203,20 @@ figure), *open* (listed in ``signoff/pending``) or *wrong* (the figure that show
      - rshunt of 1 Tohm, selft=0 in the extraction, trapezoidal DC benches, the
        search's resets from a PWL source, one rerun of a stopped SAR deck with the
        other method; every deck stops with an error when its transient ends early
-       (design notes 33, 36, 41, 43). The stops that remained all came as the
-       start-up flag switched, with NaN in the solution: estimated wire loads of 5 fF
-       on the flag's and op1's logic nets, which were sub-fF (design notes 58).
-     - every transient bench. Bench runs at tt after the wire loads, 2026-12-26: tc
-       (nominal and 10 samples, 99 runs from rest), mc (50 samples) and tran
-       (nominal and 10 samples) ran to their ends with no stop, against 3 or 4 of
-       the 11 tc decks in each of three runs before; damped trapezoidal integration,
-       control inputs at the pins and Sparse 1.3 had only moved the stops (design
-       notes 54, 58). In the last CI run every DC bench and every tran and tc run
-       ran to its end; one of the 50 mc samples (24) still stopped in its SAR
-       transient as the flag switched, and signoff takes no figure from its rerun;
-       in the CI run on commit e424070 no run stopped. Reduced, not closed.
+       (design notes 33, 36, 41, 43); 5 fF wire loads on the flag's and op1's logic
+       nets (design notes 58). Cause (design notes 59): a failed time step's retries
+       start from its last Newton iterate, which the kit's PSP devices evaluate as it
+       stands; at the start-up flag's edges one step spanned a rail-to-rail swing,
+       the iterates ran away and PSP returned NaN. Fixed: the kit's smallest MIM
+       capacitor (73 fF) on UPR, UP and UB, and breakpoints every 0.2 us from 2 to
+       46 us in the DC benches' sources, so that no step spans those edges.
+     - every transient bench. Scratch runs with a wrapper of the kit's PSP library
+       that counts time steps that did not converge (design notes 59): the SAR
+       transient's flag failed to converge on 12 of 15 samples before and on none of
+       13 after the capacitor on UPR; the DC search's first 60 us failed 3 to 6 times
+       a run before and on none of 6 decks after. CI run on commit faa2965: no run
+       stopped in any bench. op1's logic still fails to converge at some clock edges
+       of the calibration (9 to 18 steps a SAR run) and recovers each time. Fixed.
    * - R3-10
      - bench arithmetic untested; two doc folders; long headers; no wire loads
      - minor

@@ -401,6 +401,33 @@ def garbled_lines_fail():
         copy.run().fails(reason)
 
 
+SPREAD_VALUES = ['vref_sigma,"tt, sigma/mean of 50 samples",0.01379171545,,schematic',
+                 'vref_sigma_uncal,"tt, sigma/mean of 50 samples",0.02975713389,,schematic']
+
+
+@case
+def spread_rows_keep_their_quoted_place():
+    # signoff quotes a place with a comma in it; the two rows' unequal figures in both orders
+    for order, lines in (("spread_fwd", SPREAD_VALUES), ("spread_rev", SPREAD_VALUES[::-1])):
+        copy = Copy(order)
+        copy.write(copy.text("values.csv") + "\n".join(lines) + "\n", "values.csv")
+        result = copy.run().passes()
+        result.row("vref_sigma", "0.01379", DASH, DASH, "", "schematic")
+        result.row("vref_sigma_uncal", "0.02976", DASH, DASH, "", "schematic")
+
+
+@case
+def garbled_spread_lines_fail():
+    for index, (line, reason) in enumerate((
+            ('vref_sigma,"tt, sigma/mean of 50 samples,0.0138,,schematic', "not CSV"),
+            ('vref_sigma,tt, sigma/mean of 50 samples,0.0138,,schematic', "6 fields"),
+            ('vref_sigma,"nokit, sigma/mean of 50 samples",0.0138,,schematic', "names no corner"),
+            ('vref_sigma,"tt, sigma/mean of 50 samples",0.0138%,,schematic', "not a"))):
+        copy = Copy("spread_%d" % index)
+        copy.write(copy.text("values.csv") + line + "\n", "values.csv")
+        copy.run().fails(reason)
+
+
 @case
 def bad_arguments_fail():
     Copy("run_marker").run(run="a run --> with a marker end").fails("--run")

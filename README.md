@@ -28,55 +28,51 @@ offset, then the loop closes and READY rises.
 ## 1. Results
 
 The table below is signoff's own (`spec/table.md`) from `signoff run signoff/wetgap.toml`
-inside `.ci/run` on a clean clone of commit 07d360c, 2026-12-26 (later commits changed
+inside `.ci/run` on a clean clone of commit faa2965, 2026-12-26 (later commits changed
 the datasheet's table script, its tests and the documents). Figures at ss_cold
 and ff_hot and on mismatch samples are included; drawn leaves (npn_array, sub_mirror,
 op1_pair) are simulated from their extraction. The same run's `signoff run
 signoff/core.toml` passed (DRC, LVS and one row of each drawn leaf), and the three
 planted faults (op2_rd_small, trim_msb_16, sar_polarity) were each caught through their
-row's figure. In that run one of the 50 mc samples (sample 24) stopped on 'timestep too
-small' in its SAR transient, so signoff gives VREF's sigma no figure (design notes 58);
-in the CI run on commit e424070 (documents and the datasheet's table script changed) no
-run stopped, vref_sigma read 1.38 % (missed, listed), and the other figures agree with
-the table's within 0.1 %, but for model_match's microvolts (worst 19.5 against 20.0 uV).
-Every open item is in `signoff/pending` with its reason; the datasheet
-(`doc/datasheet.md`) states every figure with its corner and run, the design notes
-(`doc/design-notes.md`) hold the attempts behind each open row, and the review table
-(`doc/design_review.rst`) the test or run behind each review case.
+row's figure. No run stopped in it: the start-up flag's edges no longer fall within one
+time step (design notes 59). Every open item is in `signoff/pending` with its reason; the
+datasheet (`doc/datasheet.md`) states every figure with its corner and run, the design
+notes (`doc/design-notes.md`) hold the attempts behind each open row, and the review
+table (`doc/design_review.rst`) the test or run behind each review case.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Box-method temperature coefficient, -40 to 125 C at 1.2 V, calibrated at power-up | at most 60 | 37.255 | ppm/C | ff_hot vdd=1.2 | 4.2791 | 37.255 | met on the schematic |
-| VREF sigma/mean after calibration, fixed-seed mismatch, typical corner | at most 0.008 |  |  |  |  |  | not measured |
-| Line regulation, supply 1.08 to 1.32 V, as a share of VREF | at most 0.3 | 0.099702 | % | ff_hot | 0.013866 | 0.099702 | met on the schematic |
+| Box-method temperature coefficient, -40 to 125 C at 1.2 V, calibrated at power-up | at most 60 | 37.255 | ppm/C | ff_hot vdd=1.2 | 4.2794 | 37.255 | met on the schematic |
+| VREF sigma/mean after calibration, fixed-seed mismatch, typical corner | at most 0.008 | 0.013792 |  | tt, sigma/mean of 50 samples | 0.013792 | 0.013792 | missed on the schematic |
+| Line regulation, supply 1.08 to 1.32 V, as a share of VREF | at most 0.3 | 0.099705 | % | ff_hot | 0.013866 | 0.099705 | met on the schematic |
 | DC power-supply rejection | at least 45 | 58.113 | dB | tt | 58.113 | 74.011 | met on the schematic |
 | Phase margin of the op1 loop (bandgap core closed) | at least 50 | 68.219 | deg | ss_cold | 68.219 | 78.221 | met on the schematic |
 | Phase margin of the op2 loop (subtraction mirror), shown for each feedback amplifier | at least 45 | 52.094 | deg | tt | 52.094 | 55.923 | met on the schematic |
-| READY high with VREF within 0.5% of final, from the end of a 10 us supply ramp; whole circuit, SAR co-simulated | at most 150 | 128.51 | us | ss_cold | 110.51 | 128.51 | met on the schematic |
+| READY high with VREF within 0.5% of final, from the end of a 10 us supply ramp; whole circuit, SAR co-simulated | at most 150 | 129.51 | us | ss_cold | 110.51 | 129.51 | met on the schematic |
 | READY high with VREF within 0.5% of final, from the ramp's end, at typical | at most 150 | 116.51 | us | tt | 116.51 | 116.51 | met on the schematic |
-| Distance of VREF from 600 mV after start-up and calibration, whole circuit with the SAR co-simulated | at most 12 | 6.9867 | mV | ss_cold | 0.57361 | 6.9867 | met on the schematic |
+| Distance of VREF from 600 mV after start-up and calibration, whole circuit with the SAR co-simulated | at most 12 | 6.9867 | mV | ss_cold | 0.5736 | 6.9867 | met on the schematic |
 | Start-up from every zero state of the core with op1's offset at +4 and -4 sigma: cases that miss the working point | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Supply current after READY, typical, 1.2 V, 27 C | at most 25 | 21.661 | uA | tt | 21.661 | 21.661 | met on the schematic |
-| Real-number model against transistor VREF at -40, 27 and 125 C | at most 2 | 0.019958 | mV | ss_cold | 6.8808e-05 | 0.019958 | met on the schematic |
+| Real-number model against transistor VREF at -40, 27 and 125 C | at most 2 | 0.019734 | mV | ss_cold | 5.7861e-05 | 0.019734 | met on the schematic |
 | Self-checking SAR bench around the model: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing and DRC violations after the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack, slow and fast corners, 5% derate | at least 0 | 19.635 | ns | tt | 19.635 | 19.635 | met |
 | Worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.1294 | ns | tt | 0.1294 | 0.1294 | met |
-| VREF sigma/mean before calibration (trim code at mid-scale), reported | no limit |  |  |  |  |  | not measured (stretch) |
+| VREF sigma/mean before calibration (trim code at mid-scale), reported | no limit | 0.029757 |  | tt, sigma/mean of 50 samples | 0.029757 | 0.029757 | measured on the schematic (stretch) |
 | Integrated output noise, 0.1 Hz to 100 kHz, from .noise | at most 150 | 682.63 | uV | ff_hot | 671.01 | 682.63 | missed on the schematic (stretch) |
-| Temperature coefficient at typical, stretch | at most 30 | 4.2791 | ppm/C | tt vdd=1.2 | 4.2791 | 4.2791 | met on the schematic (stretch) |
+| Temperature coefficient at typical, stretch | at most 30 | 4.2794 | ppm/C | tt vdd=1.2 | 4.2794 | 4.2794 | met on the schematic (stretch) |
 | SAR code against the DC trim search, whole circuit in transient (DR4) | at most 1 | 1 | LSB | tt | 0 | 1 | met on the schematic |
 | SAR code against the DC trim search on mismatch samples (DR4) | at most 1 | 0 | LSB | tt sample 1 | 0 | 0 | met on the schematic |
-| VREF against its final value at READY's rising edge, whole circuit with the SAR | at least -0.5, at most 0.5 | -0.03254 | % | tt | -0.03254 | -0.0047924 | met on the schematic |
-| READY time with op1's offset forced to +4 and -4 sigma, the later of the two | at most 150 | 128.51 | us | ss_cold | 110.51 | 128.51 | met on the schematic |
-| VREF against its final value at READY's rising edge, op1's offset at +-4 sigma, the higher | at most 0.5 | 0.13195 | % | tt | 0.04818 | 0.13195 | met on the schematic |
-| VREF against its final value at READY's rising edge, op1's offset at +-4 sigma, the lower | at least -0.5 | -0.080694 | % | tt | -0.080694 | -0.015507 | met on the schematic |
+| VREF against its final value at READY's rising edge, whole circuit with the SAR | at least -0.5, at most 0.5 | -0.031953 | % | tt | -0.031953 | -0.004562 | met on the schematic |
+| READY time with op1's offset forced to +4 and -4 sigma, the later of the two | at most 150 | 129.51 | us | ss_cold | 110.51 | 129.51 | met on the schematic |
+| VREF against its final value at READY's rising edge, op1's offset at +-4 sigma, the higher | at most 0.5 | 0.13416 | % | tt | 0.048318 | 0.13416 | met on the schematic |
+| VREF against its final value at READY's rising edge, op1's offset at +-4 sigma, the lower | at least -0.5 | -0.080691 | % | tt | -0.080691 | -0.015727 | met on the schematic |
 | Distance of the final VREF from 600 mV, op1's offset at +-4 sigma, the larger | at most 12 | 6.2894 | mV | ff_hot | 1.8649 | 6.2894 | met on the schematic |
-| largest \|VREF - 600 mV\| over the calibrated temperature sweep, -40 to 125 C at 1.2 V | at most 12 | 10.216 | mV | ss_cold vdd=1.2 | 2.4214 | 10.216 | met on the schematic |
+| largest \|VREF - 600 mV\| over the calibrated temperature sweep, -40 to 125 C at 1.2 V | at most 12 | 10.216 | mV | ss_cold vdd=1.2 | 2.4215 | 10.216 | met on the schematic |
 | largest \|VREF - 600 mV\| over the calibrated supply sweep, 1.08 to 1.32 V | at most 12 | 7.0707 | mV | ss_cold | 2.5387 | 7.0707 | met on the schematic |
 | Box-method TC on mismatch samples at typical, calibrated (DR6) | at most 60 | 103.56 | ppm/C | tt vdd=1.2 sample 9 | 10.472 | 103.56 | missed on the schematic |
-| Trim DAC's worst DNL, op1's output current at every code (model bench's block run) | at most 0.5 | 0.085025 | LSB | ff_hot | 0.001659 | 0.085025 | met on the schematic |
+| Trim DAC's worst DNL, op1's output current at every code (model bench's block run) | at most 0.5 | 0.085009 | LSB | ff_hot | 0.0016522 | 0.085009 | met on the schematic |
 
 Plots from that run (made by `doc/plot_datasheet.py`): `doc/startup_tt.png` (start-up
 and calibration at tt), `doc/vref_vs_temp.png` (calibrated VREF against temperature at
@@ -91,10 +87,12 @@ calibration and the SAR's codes over the 50 mismatch samples). The drawn core is
     make test     # the tests, as CI runs them (.ci/run): signoff on every configuration
                   # in signoff/, the project's own checks, the pending list
 
-CI (`.ci/run` on a clean clone, empty HOME, 8 cores): about 43 minutes (2584 s for the
-tests on commit 07d360c and 2706 s on commit e424070, 15 passed, 0 failed each), most of it the mismatch runs (50 mc
+CI (`.ci/run` on a clean clone, empty HOME, 8 cores): about 68 minutes (4073 s for the
+tests on commit faa2965, 15 passed, 0 failed), most of it the mismatch runs (50 mc
 samples, 10 tran and 10 tc samples), the corner runs of the DC and model benches, and
-the planted faults' reruns.
+the planted faults' reruns. The DC benches' step limit while the start-up flag switches
+(design notes 59) costs about 1.3 to 2 times a run from rest; before it, CI took 43 to
+45 minutes.
 
 Also `make sim BENCH=tc CORNER=tt` (one bench at one corner), `make study` and
 `make study-mm` (the study runs behind the sizes), `make crossings` (the ranges'

@@ -572,4 +572,12 @@ to 125 C runs). After note 58 all 10 ran (CI runs on commits 07d360c and e424070
     from 0 to 60 us, where the supply ramp had also failed three times a run, at
     about 1.3 times the steps of a run (4000 against 3150). The SAR transient steps
     at most 0.1 us already and keeps its own sources. The benches' time-outs in
-    signoff/wetgap.toml were raised to match.
+    signoff/wetgap.toml were raised to match. In the CI run on commit faa2965 no
+    run of any bench stopped; its figures agree with the run on 07d360c's within
+    0.1 % but for READY at ss_cold, one clock later (128.5 to 129.5 us; likely
+    UP's slower edge, not looked into), VREF at READY's edge (within 5 %),
+    trim_dnl (0.5 %) and model_match's microvolts. The cost: the tc bench's decks
+    took up to 402 s against up to 218 s in the run on commit a4bfa46, and CI
+    4073 s against 2584 to 2706 s. R3-9 is closed; op1's logic still fails to
+    converge at some of the calibration's clock edges and recovers each time
+    (above).

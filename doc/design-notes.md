@@ -544,13 +544,13 @@ to 125 C runs). After note 58 all 10 ran (CI runs on commits 07d360c and e424070
     NaN, down to a step of 1e-19 s. Counted in the SAR transient at tt on 15
     mismatch samples (1 to 8 and 20 to 26), the flag's edge failed to converge
     once or twice in 12 of them, sample 24 for good; the calibration's clock edges
-    failed 10 to 20 times a run in op1's logic gates and recovered every time,
+    failed about 10 to 20 times a run in op1's logic gates and recovered every time,
     since their nodes are driven ones that the next iterate corrects. First fix: the
     kit's smallest MIM capacitor (7u x 7u, about 73 fF) on UPR, which slows its
-    edge to some 20 ns; UP's delay is microseconds. On 13 of those samples rerun
+    edge to some 20 ns (an estimate, not measured); UP's delay is microseconds. On 13 of those samples rerun
     with it (1 to 8, 20 to 22, 24, 26), the flag's edge converged every time (no
     failure between 10 and 30 us) and sample 24 ran to its end; the calibration's
-    failures stayed (9 to 18 a run). The same capacitor on COB as well cut those
+    failures stayed (10 to 18 a run). The same capacitor on COB as well cut those
     only from about 14 to 11 a run (five samples) and was not kept. With the
     capacitor, the mc bench at tt (50 samples) ran to its end (vref_sigma 1.379 %,
     as before), as did the tc bench at tt (nominal and 10 samples, 99 runs; tc
@@ -570,7 +570,7 @@ to 125 C runs). After note 58 all 10 ran (CI runs on commits 07d360c and e424070
     supply switches the flag earlier). On 6 decks (the nominal one and samples 1, 2,
     3, 8, 9; sample 1 being the one that had stopped) no step failed to converge
     from 0 to 60 us, where the supply ramp had also failed three times a run, at
-    about 1.3 times the steps of a run (4000 against 3150). The SAR transient steps
+    about 1.3 times the time points of a run (4000 against 3150 tried). The SAR transient steps
     at most 0.1 us already and keeps its own sources. The benches' time-outs in
     signoff/wetgap.toml were raised to match. In the CI run on commit faa2965 no
     run of any bench stopped; its figures agree with the run on 07d360c's within

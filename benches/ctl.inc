@@ -20,7 +20,8 @@ Vdd   VDD    0    pwl(0 {supply_start*vdd} 10u {vdd}) dc {vdd}
 * supply). With steps of 0.2 to 0.5 us the flag's inverters switched within one
 * step, Newton's iterates left the rails, the retries started from them, and a run
 * stopped on 'timestep too small' now and then (design notes 59). A 0.1 us tmax
-* over the whole run did the same at twice the run's time.
+* over the whole run did the same at twice the run's time. 1 mV, not 0: a pulse of
+* no amplitude set no breakpoints (design notes 59); Rbrk only loads it.
 Vbrk  BRK    0    pulse(0 1m 2u 0.2u 0.2u 0.2u 0.8u 55)
 Rbrk  BRK    0    1meg
 

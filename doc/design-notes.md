@@ -562,7 +562,8 @@ to 125 C runs). After note 58 all 10 ran (CI runs on commits 07d360c and e424070
     8 of those decks: 73 fF on UP and UB as well (1 to 3 failures a run left), Gear
     (1 or 2), a 0.1 us tmax (none, at twice the run's time), breakpoints every 0.1
     us from 12 to 60 us from a pulse source that drives nothing (none, 1.5 times),
-    the same every 0.2 us (one failure in 2 of 8 decks, at UP's edge), and a
+    the same every 0.2 us (one failure in 2 of 8 decks, at UP's edge; a pulse of
+    no amplitude set no breakpoints, so it swings 1 mV), and a
     damped sine on a capacitor to bound the steps through the truncation error
     (no effect at trtol 7). Kept: the MIM capacitor on UPR, UP and UB (ip/startup.sp)
     and breakpoints every 0.2 us from 2 to 46 us (benches/ctl.inc; the tran bench's

@@ -10,7 +10,8 @@ Wetgap design review
 
 The plan was reviewed before any circuit existed (DR1 to DR10), a second review of
 the plan added five cases (R2-1 to R2-5), and the first release was reviewed by
-reading its netlists, benches and run folders (R3-1 to R3-10). The table below keeps
+reading its netlists, benches and run folders (R3-1 to R3-10). A review of the third
+release ran its tran bench at a corner no run had covered (R5-1). The table below keeps
 every case: the failing case, its severity, the fix or the reason for none, and the
 test or run that covers it with its latest figure.
 
@@ -223,3 +224,9 @@ figure), *open* (listed in ``signoff/pending``) or *wrong* (the figure that show
      - ``benches/measure.py`` with ``tests/test_measure.py``; one ``doc/``; one banner
        a file; estimated wire loads in ``ip/wetgap.sp`` and the probed top.
      - ``tests/test_measure.py`` (107 cases). Fixed.
+   * - R5-1
+     - ss MOS, 125 C, 1.08 V: CAL with VREF 30 % low; READY's VREF 0.97 % off
+     - major
+     - SG's preset from a PTAT reference; preset released on one edge (design
+       notes 60).
+     - ``signoff/ss_hot.toml`` tran rows (CI run). Fixed.

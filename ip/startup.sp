@@ -59,20 +59,37 @@ XMNPG3 NPG2 UBR VSS VSS sg13_lv_nmos w=1u l=4u
 
 * ---- SG preset ----
 * While UP is low, SG is held at the V_GS of a replica of the subtraction-mirror
-* unit at about a third of its working current density (0.15-0.6 of it over
-* corners, following I_ref): SG starts under its final value, never above it, and
-* op2, which pushes into the replica meanwhile (a few tens of mV), has only tens of
-* mV to close. From SG = 0 op2 slewed SG past
-* the point where the mirrors take all of I_P, and the core died with op1 blind.
-* The replica is W/L 2.5 at 80 I_ref (about 5 uA at tt), so it charges SG's 70 pF
-* within the start-up; that current and that replica are on only while UP is low. Short mirror
-* devices keep PP fast (a 1u/10u mirror took tens of us to turn on).
+* unit that carries a PTAT current. The mirror units themselves run at the PTAT
+* current V_T*ln(8)/R1, so SG starts 0.55-0.9 of the units' working density, and
+* op1's and op2's tails (copies of the units) near their working currents, at every
+* corner and temperature. A preset fed from I_ref sat 0.2 V under the working point
+* when hot, slow and at 1.08 V, where I_ref is lowest and the units' current highest,
+* and both amplifiers then crept for 100 us.
+* PTAT reference: a 1:8 pair in weak inversion over RP, its currents equalised by a
+* PMOS mirror, so RP carries n*V_T*ln(8)/RP. Its zero state is left by a few nA that
+* I_ref injects into N1 from the supply ramp on. It and its copies are powered only
+* while UP is low.
 XMNP1 PP   NRD  VSS VSS sg13_lv_nmos w=1u l=10u
 XMPP1 PP   PP   VDD VDD sg13_lv_pmos w=2u l=1u
-XMPP2 RS   PP   VDD VDD sg13_lv_pmos w=2u l=1u m=80
-XMPPS R    UP   RS  VDD sg13_lv_pmos w=4u l=0.5u
-XMNR5 RW   R    VSS VSS sg13_lv_nmos w=25u l=10u
+XMPI  N1   PP   VDD VDD sg13_lv_pmos w=1u l=4u
+XMPCS VC   UPB  VDD VDD sg13_lv_pmos w=4u l=0.5u
+XMP1  N2   N2   VC  VDD sg13_lv_pmos w=2u l=4u
+XMP2  N1   N2   VC  VDD sg13_lv_pmos w=2u l=4u
+XMN1  N1   N1   VSS VSS sg13_lv_nmos w=10u l=4u
+XMN2  N2   N1   S2  VSS sg13_lv_nmos w=10u l=4u m=8
+* 260 kohm: the cell carries 1.7-1.8 times a mirror unit's working current
+XRP   S2   VSS  VSS rppd w=1.5u l=1500u
+* Six copies, 1.2-2.5 uA, charge SG's 70 pF within the start-up, into a 6u/10u
+* replica that passes 12-19 times a unit's current at the unit's V_GS
+XMPP2 RS   N2   VC  VDD sg13_lv_pmos w=2u l=4u m=6
+XMPPS R    UPB  RS  VDD sg13_lv_pmos w=4u l=0.5u
+XMNR5 RW   R    VSS VSS sg13_lv_nmos w=6u l=10u
 XMNRS R    UB   RW  VSS sg13_lv_nmos w=4u l=0.5u
+* UPB: UP again, from UB's sharp edge. The preset's current and the replica leave
+* SG at the same instant; a current switch on UP itself opened over UP's slow rise
+* while the replica still hung on SG, and pulled SG down by up to 40 mV at the release.
+XMUBP UPB  UB   VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XMUBN UPB  UB   VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 * Once UP is high, one unit of the mirror's own shape keeps R near SG, so the open
 * switch has its gate some 0.3 V under its source and little V_DS. Its current is a
 * PG copy, I_P/16: PG is regulated, so R does not follow VDD (R 20 mV under SG at
@@ -131,6 +148,7 @@ Cwubr UBR  VSS 5f
 Cwupr UPR  VSS 5f
 Cwup  UP   VSS 5f
 Cwub  UB   VSS 5f
+Cwupb UPB  VSS 5f
 * ---- the flag's edges ----
 * The kit's smallest MIM capacitor (7u x 7u, about 73 fF) on each net that turns
 * a slow ramp into an edge: UPR (after UBR), UP (after UBD) and UB: against the
@@ -144,4 +162,5 @@ Cwub  UB   VSS 5f
 XCupr UPR  VSS cap_cmim w=7u l=7u
 XCup  UP   VSS cap_cmim w=7u l=7u
 XCub  UB   VDD cap_cmim w=7u l=7u
+XCupb UPB  VSS cap_cmim w=7u l=7u
 .ends startup

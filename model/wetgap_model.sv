@@ -23,7 +23,7 @@ module wetgap_model (
     localparam real SUB      = 0.875;
 
     // ---- parameters ----
-    // Defaults: the model bench's fit at tt (2026-12-26); benches/model.sh fits
+    // Defaults: the model bench's fit at tt (2026-12-27); benches/model.sh fits
     // them at each corner and passes them as plusargs.
     // core: Q1's V_BE law, the resistors that turn it and delta V_BE into VREF
     real vbe0     = 0.5225;      // V_BE of Q1 at T0, V
@@ -53,8 +53,8 @@ module wetgap_model (
     real c_o2     = 0.1e-12;     // F, estimated, not fitted
     real o2_swing = 0.5;         // V either side of PG, estimated
     // timing
-    real t_up     = 16.78e3;     // core up, after the supply passes 90 %, ns
-    real tau_up   = 8.569e3;     // VREF's settling after core up, ns
+    real t_up     = 17.76e3;     // core up, after the supply passes 90 %, ns
+    real tau_up   = 5.997e3;     // VREF's settling after core up, ns
     real tau_cal  = 9.206e3;     // VREF's settling after CAL, ns
     real step_ns  = 10.0;
 

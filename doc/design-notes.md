@@ -582,3 +582,53 @@ to 125 C runs). After note 58 all 10 ran (CI runs on commits 07d360c and e424070
     4073 s against 2584 to 2706 s. R3-9 is closed; op1's logic still fails to
     converge at some of the calibration's clock edges and recovers each time
     (above).
+
+## 7. Design failures after the third release
+
+60. **CAL on a core 30 % low when slow, hot and at 1.08 V.** With slow MOS at 125 C
+    and 1.08 V (wcs passives, `signoff/ss_hot.toml`, a corner inside the
+    specification's ranges that no run had covered) the tran bench gave READY at
+    136.2 us with VREF 0.97 % under its final value (row ready_vref), CAL started
+    with VREF 30.6 % low, and on 3 of 4 mismatch samples the SAR ended on code 32
+    where the DC trim search found 29 (bench runs of 2026-12-27, `signoff sim
+    signoff/ss_hot.toml tran --corner ss_hot`, with and without `--samples 4`).
+    Cause, from transients of the tran bench's circuit at code 32 with CAL low
+    (scratch runs at 11 corners: the three of the specification, ss_hot, and
+    slow, typical and fast MOS at the other ends of supply and temperature): SG's
+    preset, a replica at 80 I_ref, sat 0.02 to 0.08 V under SG's working point at
+    -40 C but 0.11 to 0.20 V under it at 125 C, because I_ref is about flat over
+    temperature while the mirror units' working current is PTAT (0.11 uA at
+    ss_cold, 0.20 uA at ss_hot). op1's and op2's tails are copies of the mirror
+    unit, so both amplifiers started starved there: op2 lifted SG at 4.5 mV/us
+    for 30 us, then op1 (its input saturated at 6 mV) moved PG at about 1 mV/us,
+    and VREF entered its 0.5 % band 106 us after the ramp. A second fault showed
+    once the preset was raised: the preset's current switch took UP, whose edge
+    is microseconds slow, while the replica left SG on UB's sharp edge, so the
+    replica pulled SG down by up to 40 mV at the release (scratch run with five
+    times the preset's current).
+    Tried and not kept (scratch runs, tt and ss_hot first, then the cold corners):
+    the preset's current taken from the bipolar sense, alone, gated by UPR, or as
+    a comparator that charges SG up to a copy of the sense (the sense runs several
+    times its working value until op1 settles the core, so SG overshot its working
+    point by 30 to 170 mV at tt and at -40 C, the bipolars starved, and the start-up
+    and flag cycled every 6 us at ff, -40 C, 1.32 V); the sense's excess over one
+    mirror unit added to op1's and op2's tails (tt slowed or rang); op2's tail
+    doubled (VREF 31 us after UP -24.7 % against -32.3 % at ss_hot); the preset's
+    current raised two to five times (at ss_hot SG still 0.10 to 0.045 V low at
+    UP; at -40 C the preset sits only 0.02 V under the working point already).
+    Fix (ip/startup.sp): the preset replica fed from its own PTAT reference, a 1:8
+    pair in weak inversion over an rppd resistor with a PMOS mirror, started by a
+    few nA from I_ref and powered only while UP is low (it carries 1.7 to 1.8 times
+    a mirror unit's working current, DC runs at four corners), and the replica's current switch and
+    the replica leave SG on the same sharp edge (UPB, from UB). In the same scratch
+    runs SG sits within -0.056 to +0.007 V of its working point at UP at all 11
+    corners (-0.199 to -0.023 V before), VREF is within -1.4 to +2.9 % of its final
+    value 31 us after UP (-32.3 to +2.2 % before), and the flag rose once
+    everywhere. Bench runs at ss_hot (nominal and 4 samples): READY at 136.5 us,
+    VREF 0.003 % under its final value at READY's edge, CAL starting with VREF
+    1.5 % low, and the SAR equal to the DC search on every sample (codes 29 to 40);
+    with op1's offset forced to +4 and -4 sigma, READY at 136.5 us and VREF within
+    +0.003 / -0.075 % of final at READY's edge. At the specification's corners
+    the tran bench's READY, codes and VREF are as before but READY 1 us later at
+    tt and ss_cold (117.5 and 130.5 us). The SETTLE and RESETTLE counts are
+    unchanged.

@@ -38,7 +38,12 @@ row's figure. No run stopped in it: the start-up flag's edges no longer fall wit
 time step (design notes 59). Every open item is in `signoff/pending` with its reason; the
 datasheet (`doc/datasheet.md`) states every figure with its corner and run, the design
 notes (`doc/design-notes.md`) hold the attempts behind each open row, and the review
-table (`doc/design_review.rst`) the test or run behind each review case.
+table (`doc/design_review.rst`) the test or run behind each review case. Rows tc,
+tc_typical, line_reg and psrr hold the circuit at the code of the DC trim search at
+each corner, which can differ from the code of the part's own SAR by one (datasheet,
+section 6); the temperature coefficient grows with the code's distance from 32
+(datasheet, section 10), so a part calibrated by its SAR can show a larger typical TC
+than row tc_typical.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
